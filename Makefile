@@ -1,0 +1,60 @@
+# atimon build, benches and tests
+
+SIGNOFF ?= signoff
+CONFIG := signoff/atimon.toml
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+export TMPDIR := /tmp
+
+.PHONY: all logic refsweep tt slice plots check test clean
+
+all: logic
+
+# LOGIC
+logic: build/atimon_cal.vvp build/atimon_cal_gates.spice
+
+build/atimon_cal.vvp: rtl/atimon_cal.sv benches/cosim/atimon_cal_pins.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ benches/cosim/atimon_cal_pins.sv rtl/atimon_cal.sv
+
+build/atimon_cal_gates.json build/atimon_cal_gates_sim.v: rtl/atimon_cal.sv tools/synth.tcl
+	mkdir -p build
+	yosys -q -c tools/synth.tcl -l build/synth.log
+
+build/atimon_cal_gates.spice: build/atimon_cal_gates.json tools/gates2spice.tcl
+	tclsh tools/gates2spice.tcl $< $@
+
+# DESIGN RUNS
+refsweep:
+	tclsh tools/refsweep.tcl
+
+tt: all
+	$(SIGNOFF) sim $(CONFIG) monitor --corner tt --samples 0 -j 1 --at temp=27
+
+slice: all
+	$(SIGNOFF) sim $(CONFIG) slice --corner tt --samples 0 -j 1
+
+MONITOR_CSV ?= $(firstword $(wildcard build/signoff/atimon.sim.monitor/spec/monitor/tt*/monitor.csv))
+
+plots:
+	tclsh tools/plot.tcl refsweep runs/refsweep/refsweep.csv doc/plots/vref_temperature.png
+	test -n "$(MONITOR_CSV)" || { echo "plots: run make tt first"; exit 1; }
+	tclsh tools/plot.tcl monitor $(MONITOR_CSV) doc/plots/monitor_tt.png
+
+# TESTS
+check: all
+	verilator --lint-only -Wall rtl/atimon_cal.sv
+	iverilog -g2012 -o build/atimon_cal_tb.vvp tests/logic/atimon_cal_tb.sv rtl/atimon_cal.sv
+	vvp -n build/atimon_cal_tb.vvp
+	iverilog -g2012 -DGATES -DFUNCTIONAL -DUNIT_DELAY=#1 -o build/atimon_cal_gates_tb.vvp tests/logic/atimon_cal_tb.sv \
+	    build/atimon_cal_gates_sim.v $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+	vvp -n build/atimon_cal_gates_tb.vvp
+	tclsh tests/monitor_test.tcl
+	tclsh tests/offset_test.tcl
+
+test: check
+	@echo "PENDING (signoff/pending):"
+	@cat signoff/pending
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build

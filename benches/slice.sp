@@ -1,0 +1,41 @@
+atimon slice: ten clock cycles of the whole circuit with the logic as gates
+
+.include cells/atimon.spice
+.include build/atimon_cal_gates.spice
+
+.param t_wake=0.2u t_pd=20u t_end=10.2u
+
+Vsupply vdd 0 {vdd}
+
+* BENCH CLOCK AND CONTROLS
+* Kit buffers on a supply of their own drive the pins, so only the macro and
+* its logic draw from Vsupply. The clock keeps running in power-down.
+Vbench vbench 0 {vdd}
+Vclk clk_source 0 PULSE(0 {vdd} 0.5u 1n 1n 499n 1u)
+Ven en_source 0 PWL(0 0 {t_wake} 0 {t_wake + 1n} {vdd} {t_pd} {vdd} {t_pd + 1n} 0)
+Vpd pd_source 0 PWL(0 {vdd} {t_wake} {vdd} {t_wake + 1n} 0 {t_pd} 0 {t_pd + 1n} {vdd})
+Xdrive_clk clk_source 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
+Xdrive_en en_source 0 0 vbench vbench en sky130_fd_sc_hd__buf_2
+Xdrive_pd pd_source 0 0 vbench vbench pd sky130_fd_sc_hd__buf_2
+
+* MACRO AND SYNTHESISED LOGIC
+Xtop vdd 0 clk en pd dec trim5 trim4 trim3 trim2 trim1 trim0 half cal run gclk vref x inn atimon
+Xlogic vdd 0 gclk en pd dec trim0 trim1 trim2 trim3 trim4 trim5 half cal run ready flag atimon_cal_gates
+Cready ready 0 5f
+Cflag flag 0 5f
+
+.save i(vsupply)
+* SOLVER
+.include benches/loop_solver.spice
+.option klu
+.tran 100n {t_end}
+
+.control
+set num_threads=1
+run
+meas tran i_slice avg i(vsupply) from=0.2u to=10.2u
+let slice_ua = -i_slice * 1e6
+echo "slice_ua = $&slice_ua"
+.endc
+
+.end

@@ -1,0 +1,144 @@
+.subckt scdiv VDD VSS VREF X INN CAL PH_RST PH_RSTB PH_STEP PH_STEPB
+
+* MODE DECODE
+XMP1 CALB CAL VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, static
+XMN1 CALB CAL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, static
+
+* X TO VSS IN NORMAL MODE
+XMP2 gnd1 PH_RSTB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+XMP3 resetgnd CAL gnd1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+XMN2 resetgnd PH_RSTB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+XMN3 resetgnd CAL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+XMN4 X resetgnd VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, 5 ns into C_X at ss, least injection
+
+* X TO VREF IN CALIBRATION
+XMP4 ref1 PH_RSTB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+XMP5 resetref CALB ref1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+XMN5 resetref PH_RSTB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+XMN6 resetref CALB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+XMN7 X resetref VREF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; same as MN4, X comes back to VREF by itself
+
+* VREF DUMMY
+* The dummy opens with the normal-mode reset, so VREF takes a like charge
+* when PH_RST opens in either mode. Both its ends sit on VREF, because a far
+* side on a capacitor of its own discharged in the wait and pulled VREF down
+* by 6.6 mV at the first normal cycle.
+XMN8 VREF resetgnd VREF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; copy of MN7
+
+* HOLD OF VREF ON INN
+* The spare NOR input is grounded so that the INN switch opens with the X switches.
+XMP6 hold1 PH_RSTB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+XMP7 resethold VSS hold1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+XMN9 resethold PH_RSTB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+XMN10 resethold VSS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, matches the NOR load
+XMN11 INN resethold VREF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; same as MN7
+XCH INN VSS sky130_fd_pr__cap_mim_m3_1 W=21.5 L=21.5 ; 0.94 pF, with the 60 fF gate equal to C_X
+
+* C_A PLATE DRIVER
+XMP8 platen PH_STEP VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+XMP9 platen CALB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+XMN12 platen PH_STEP step1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+XMN13 step1 CALB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+XMP10 plate platen VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; 85 fF effective, settles in 2 ns at ss
+XMN14 plate platen VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+
+* C_A, 9 UNITS
+* Unit instances in this cell are typed out by tools/units.tcl.
+XCA0 X plate sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCA1 X plate sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCA2 X plate sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCA3 X plate sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCA4 X plate sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCA5 X plate sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCA6 X plate sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCA7 X plate sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCA8 X plate sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+
+* C_B COARSE, 64 UNITS
+XCB0 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB1 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB2 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB3 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB4 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB5 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB6 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB7 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB8 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB9 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB10 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB11 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB12 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB13 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB14 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB15 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB16 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB17 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB18 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB19 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB20 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB21 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB22 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB23 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB24 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB25 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB26 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB27 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB28 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB29 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB30 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB31 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB32 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB33 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB34 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB35 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB36 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB37 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB38 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB39 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB40 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB41 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB42 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB43 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB44 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB45 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB46 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB47 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB48 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB49 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB50 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB51 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB52 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB53 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB54 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB55 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB56 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB57 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB58 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB59 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB60 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB61 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB62 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB63 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+
+* C_B FINE, 14 UNITS
+* One unit moves k by about 1 %, or the trip point by about 16 mV.
+XCF0 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCF1 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCF2 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCF3 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCF4 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCF5 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCF6 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCF7 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCF8 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCF9 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCF10 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCF11 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCF12 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCF13 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+
+* WIRE LOADS
+CWX X VSS 10f
+CWI INN VSS 5f
+CWP plate VSS 3f
+.ends scdiv

@@ -1,0 +1,156 @@
+atimon datasheet
+================
+
+atimon watches the supply that it runs from and raises FLAG while VDD is below its trip point of 1.62 V. It samples VDD once per cycle of a 1 MHz clock and calibrates its own comparator offset each time it wakes. Every figure below is from the schematic with estimated wire loads, and names the run that made it. Nothing is drawn or extracted yet, and the real-number model is not built.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD
+     - supply
+     - monitored rail and supply, 1.4 V to 1.95 V
+   * - VSS
+     - supply
+     - ground
+   * - CLK
+     - input
+     - 1 MHz sample clock, gated inside the macro
+   * - EN
+     - input
+     - high to run; low resets the logic
+   * - PD
+     - input
+     - high for power-down; switches the reference off and resets the logic
+   * - FLAG
+     - output
+     - high while VDD is below the trip point, valid while READY is high
+   * - READY
+     - output
+     - high once the offset is calibrated and FLAG holds a decision
+
+Operation
+---------
+
+Each sample takes one clock period. While CLK is low the divider node X is reset and the hold capacitor on the comparator's reference input is connected to VREF. After the rising edge the divider capacitor steps from VSS to VDD, X settles, and the comparator fires after the settling delay of phasegen, 24.6 ns to 38.9 ns over the corners (schematic, from a deck of phasegen alone run while building, not committed). The latched decision is taken on the falling edge.
+
+Wake-up takes 85 clock cycles from EN rising with PD low:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycles
+     - Step
+   * - 2
+     - reset synchroniser
+   * - 76
+     - wait with X and INN on VREF while the reference settles (N_WAIT)
+   * - 1
+     - sign cycle at zero shift
+   * - 5
+     - magnitude cycles, MSB first
+   * - 1
+     - first normal decision, loaded into FLAG on the same edge that raises READY
+
+FLAG is valid from the edge that raises READY. The logic holds FLAG low and READY low while it is reset.
+
+Figures
+-------
+
+Figures are from ``signoff sim`` runs on 2026-12-25 (offset and trim of commit d77909e, the others of commit c9dc6b7), on the schematic with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - tt
+     - ss_cold
+     - ff_hot
+     - Run
+   * - Trip point, falling ramp of 1 mV per clock
+     - 1.617 V (0 °C 1.619 V, 85 °C 1.604 V)
+     - 1.574 V (85 °C 1.578 V)
+     - 1.619 V (0 °C 1.617 V)
+     - monitor
+   * - Trip point spread under mismatch, 8 samples (the ±2.5% stretch goal is missed)
+     - σ 24.0 mV, samples from 1.5705 V to 1.6325 V
+     -
+     -
+     - monitor, CI run of commit 537c1a1
+   * - Wrong decisions outside 1.539 V to 1.701 V
+     - 0
+     - 0
+     - 0
+     - monitor
+   * - Enable to READY with FLAG valid
+     - 84.8 µs
+     - 84.8 µs
+     - 84.8 µs
+     - monitor
+   * - Calibration time (sign and magnitude cycles)
+     - 6 µs
+     - 6 µs
+     - 6 µs
+     - monitor
+   * - Comparator offset after calibration, worst of 10 samples
+     - 1.21 mV
+     - 1.22 mV
+     - 1.45 mV
+     - offset
+   * - Trim span at 1.4 V, smaller side
+     - 68.9 mV
+     - 69.4 mV
+     - 68.1 mV
+     - trim
+   * - Comparator decision at 5 mV
+     - 1.44 ns
+     - 5.07 ns
+     - 1.31 ns
+     - decision
+   * - VREF
+     - 142.9 mV
+     - 140.6 mV
+     - 142.2 mV
+     - refstart
+   * - Reference start-up with the wait load
+     - 7.2 µs
+     - 49.4 µs
+     - 0.9 µs
+     - refstart
+   * - Reference noise to the dominant pole, 85 °C (an estimate from .noise)
+     - 73.0 µV
+     - 67.7 µV
+     - 77.4 µV
+     - refnoise
+   * - Average supply current at 1 MS/s
+     - 1.36 µA
+     -
+     -
+     - power
+   * - Power-down current, clock running
+     - 12.0 nA
+     -
+     -
+     - power
+
+
+Curves
+------
+
+.. image:: plots/vref_temperature.png
+
+VREF over temperature at 1.8 V for the three process corners, from ``make refsweep`` (runs/refsweep, schematic).
+
+.. image:: plots/monitor_tt.png
+
+The whole macro at tt: wake at 1.8 V, hold at 1.80 V, ramp from 1.75 V at 1 mV per clock until three clocks after FLAG sets, then 1.40 V. Drawn by ``make plots`` from the tt monitor run of ``make tt`` at commit c9dc6b7 (schematic).
+
+Area
+----
+
+The blocks are not drawn yet, so no area is given.

@@ -1,0 +1,92 @@
+Design failures
+===============
+
+Each entry is a failure met while building atimon, with its cause and the fix that now stands in the tree.
+
+Every figure here is from the schematic with estimated wire loads, in a run made while building on the tree of that time; the run is named under each entry. Those runs' outputs were scratch under build/ and are not kept. Figures of the present circuit, with their runs, are in the README and the datasheet.
+
+Reference
+---------
+
+M3 as nfet_01v8_lvt carries picoamps
+  With its gate tied to its source, an nfet_01v8_lvt of 400 µm passed 23 pA at ss and 0 °C and 1.0 nA at tt, so refstart read 50 ms at ss_cold and 690 µs at tt. Its threshold with body effect is 0.5 V to 0.6 V, which no width can make up at a gate-source voltage of zero. M3 is now the kit's native nfet_03v3_nvt, the zero-threshold device of the published 3T topology. This departs from the specification's device list (nfet_01v8 and nfet_01v8_lvt) and stands in signoff/pending.
+  Run: refstart at tt and ss_cold with the nfet_01v8_lvt M3.
+
+VREF spread of ±5.6% with the first native current source
+  A native M3 of W = 1 and L = 0.9 with the first M1 (L = 0.15) and M2 (L = 8) gave 159 mV at ss and 142 mV at ff, because the two lengths move differently between the process corners. M1 at L = 0.16 and M2 at L = 1 at the zero-TC ratio gave ±0.78%. The low spread depends on M1 sitting just below the model bin edge at L = 0.18 (L = 0.19 gives about ±7%), so ``make refsweep`` is rerun whenever M1 changes.
+  Run: ``make refsweep`` with each pair of lengths.
+
+Start-up under mismatch with a small native device
+  A stack of two native devices of W = 3 had a 12% sigma of current, and two of ten ss_cold samples settled later than 55 µs. M3 is now a stack of four of W = 7.5 (5% sigma). Each native device is binned only up to L = 0.9, so the stack stands in for a longer channel.
+  Run: refstart with ten mismatch samples at ss_cold.
+
+M1 mismatch against the VREF budget
+  At W = 60 the estimated VREF sigma was 1.0% against a 1.2% allocation. M1 is now W = 100 (0.87% measured over ten samples at tt).
+  Run: the 1.0% is an estimate made before any sampled run; the 0.87% is from ten mismatch samples of the reference at tt, in a deck that was not recorded.
+
+Reference current read from a transient
+  The supply current alternates from step to step in a transient, so a point reading gave 485 nA at tt where 98 nA flows. refstart now averages the integrated charge.
+  Run: refstart at tt.
+
+refstart read a false overshoot with a coarse time step
+  A fixed 100 µs maximum step gave 5.2 µs or 5.8 µs and a 2.1 mV overshoot at ff_hot. The bench now lengthens the run tenfold at a time, with a thousand steps in each, until VREF has settled.
+  Run: refstart at ff_hot.
+
+refnoise aborted with no noise input
+  The supply source had no AC value, so ``.noise`` stopped. The current injection source is now the noise input.
+  Run: refnoise, which stopped before printing a figure.
+
+Comparator and latch
+--------------------
+
+Regeneration too slow at ss_cold
+  The first cut (tail 2/0.5, pair 4.5/2, regular-threshold latch PMOS) took 14.5 ns to decide at 1.4 V and 0 °C, where the NMOS and PMOS thresholds add up to about 1.4 V. The latch PMOS are now low-threshold devices, the tail is wide and short, and the pair is shorter (5.07 ns at ss_cold).
+  Run: decision at ss_cold, first cut and present cut.
+
+Offset from the small reset devices
+  The kit's mismatch model makes a minimum nfet_01v8 very poor, and the DP and DN resets added several millivolts of offset. They are now W = 1, L = 0.5.
+  Run: mismatch samples of the comparator; the deck and corner were not recorded.
+
+DP and DN dip below VSS when the tail turns on
+  The input pair draws part of its channel charge from its drains, which dip to −0.3 V to −0.8 V and forward-bias the reset junctions. This costs about 1.5 ns and is not fixed yet.
+  Run: decision; the corner, and how the 1.5 ns was found, were not recorded.
+
+Decision bench saw no transition
+  The latch powered up with Q high, so the first rising decision was missed. The bench now spends a cycle forcing Q low.
+  Run: decision; the corner was not recorded.
+
+Offset depended on the time step
+  The same seed read −6.5 mV to −9.1 mV at default tolerances. Offset and decision decks run with reltol=1e-4.
+  Run: one mismatch sample at default tolerances; the deck and corner were not recorded.
+
+Whole-circuit decks froze the latch at its balance point
+  With ngspice's default trtol of 7 and steps of 100 ns between clock edges, the latch sat at OUTP = OUTN = 0.9 V for the whole evaluation with 21 mV at its input. With trtol=1, which ngspice also sets itself when XSPICE devices are present, it regenerates within 2 ns. Every deck that runs the comparator in a loop sets trtol=1.
+  Run: a whole-circuit deck at trtol=7 and at trtol=1; which deck, and the corner, were not recorded.
+
+Solver stepped across the firing at ff_hot
+  With steps of up to 100 ns between clock edges, ngspice crossed the rising PH_CMP edge and the start of regeneration in one 1.4 ns step, and the comparator latched the wrong way with 28 mV at its input, so the monitor counted 13 wrong decisions at ff_hot. The loop decks now place breakpoints every 5 ns from 15 ns to 70 ns after each clock rise.
+  Run: monitor at ff_hot, before and after the breakpoints.
+
+Gate-level logic gained wait counts
+  In the power deck the synthesised logic at transistor level raised READY 8 cycles early, and 2 cycles early with the gates alone, while the same netlist in Icarus counted correctly. With a 10 ns step limit the count was right, so the solver had stepped across the kit flip-flops' internal regeneration. Breakpoints in the first 8 ns after each clock edge give the right count at a fifth of the cost of the shorter step limit.
+  Run: power at tt, a deck of the gate netlist alone at transistor level (not committed), and the same netlist in Icarus.
+
+Search and ramp disagreed in the offset bench
+  One mismatch sample at ff_hot searched as if the offset were about −10 mV and then read the comparator as if it were below −13.4 mV, so the ramp found no flip point. The same run at reltol=1e-4 gives a raw offset of −15.0 mV, a code of −5 and a residual of 0.1 mV. The offset bench now runs at reltol=1e-4. The monitor keeps the default to stay within its run-time budget, so its trip points may carry an error of the same kind, which has not been measured.
+  Run: offset with ten mismatch samples at ff_hot, at default tolerances and at reltol=1e-4.
+
+Divider, trim DAC and phases
+----------------------------
+
+Settling delay spread 4.8 times over the corners
+  A current-starved PMOS delay gave 28 ns at ff_hot and 136 ns at ss_cold, and drew 0.45 µA, because its square-law current collapses at 1.4 V and 0 °C. An RC delay on a high-resistance poly resistor into a long-channel detector gives 24.6 ns to 38.9 ns.
+  Run: a transient deck of phasegen alone at ss_cold, tt and ff_hot; that deck is not committed.
+
+Non-overlap gaps did not grow with the delay device
+  With the long PMOS on the rail side of its switch, its channel charge reached the output at once, and gaps stayed at 0.5 ns to 1.8 ns whatever its length. On the output side, L = 8 gives 1.9 ns to 9.3 ns.
+  Run: the same phasegen deck at ss_cold, tt and ff_hot.
+
+VREF dummy on a capacitor of its own
+  The dummy beside the X-to-VREF switch had its far side on a 0.2 pF capacitor. That capacitor discharged during the wait, and at the first normal cycle it pulled VREF down by 6.6 mV, just as INN sampled it for the first decision loaded into FLAG. Both ends of the dummy are now on VREF.
+  Run: a whole-circuit deck with the calibration logic; which deck, and the corner, were not recorded.
+

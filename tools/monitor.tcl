@@ -1,0 +1,116 @@
+#!/usr/bin/env tclsh
+# tclsh tools/monitor.tcl [monitor.csv]
+# Figures of the monitor bench from its wrdata table. Columns come in
+# time/value pairs: vdd segment clk en ready flag run vref ph_cmp cal.
+
+set trip_low 1.539
+set trip_high 1.701
+set names {vdd segment clk en ready flag run vref ph_cmp cal}
+
+proc fail {message} {
+    puts stderr "monitor: $message"
+    exit 1
+}
+
+source [file join [file dirname [info script]] wrdata.tcl]
+set path [table_path monitor.tcl monitor.csv]
+
+# READ TABLE
+set rows [read_wrdata $path $names]
+
+# EDGES
+set rises {}
+set falls {}
+set en_row -1
+set ready_row -1
+set run_row -1
+set ready_drops 0
+set command_rises {}
+for {set row 1} {$row < $rows} {incr row} {
+    set previous [expr {$row - 1}]
+    if {[high clk $row] && ![high clk $previous]} { lappend rises $row }
+    if {![high clk $row] && [high clk $previous]} { lappend falls $row }
+    if {$en_row < 0 && [high en $row]} { set en_row $row }
+    if {$ready_row < 0 && [high ready $row]} { set ready_row $row }
+    if {$ready_row >= 0 && ![high ready $row] && [high ready $previous]} { incr ready_drops }
+    if {$run_row < 0 && [high run $row]} { set run_row $row }
+    if {[high ph_cmp $row] && ![high ph_cmp $previous]} { lappend command_rises $row }
+}
+if {$en_row < 0} { fail "EN never rises" }
+if {$run_row < 0} { fail "RUN never rises" }
+if {$ready_row < 0} { fail "READY never rises" }
+if {[llength $rises] < 3} { fail "fewer than three clock cycles" }
+
+proc segment {row} {
+    return [expr {round([value segment $row])}]
+}
+
+# START-UP AND WAIT
+set startup_us [expr {([value time $ready_row] - [value time $en_row]) * 1e6}]
+set wait_falls 0
+foreach row $falls {
+    if {$row > $en_row && $row <= $run_row} { incr wait_falls }
+}
+set n_wait [expr {$wait_falls - 2}]
+
+# SETTLED REFERENCE
+# VREF at a clock rise is at rest, before PH_RST opens. The search is judged
+# at the last rise before READY, and the settled value is the last rise at
+# the same supply before the 1.80 V hold.
+set search_rest -1
+set wake_rest -1
+set hold_rest -1
+foreach row $rises {
+    if {$row < $ready_row} { set search_rest $row }
+    if {[segment $row] == 0 && $row > $ready_row} { set wake_rest $row }
+    if {[segment $row] == 1} { set hold_rest $row }
+}
+if {$wake_rest < 0} { fail "no clock rise between READY and the 1.80 V hold" }
+if {$hold_rest < 0} { fail "no clock rise in the 1.80 V hold" }
+set vref_ready_mv [expr {([value vref $search_rest] - [value vref $wake_rest]) * 1e3}]
+
+set fire_worst 0.0
+set fire_count 0
+foreach row $command_rises {
+    if {[segment $row] != 1} continue
+    set deviation [expr {([value vref $row] - [value vref $hold_rest]) * 1e3}]
+    if {abs($deviation) > abs($fire_worst)} { set fire_worst $deviation }
+    incr fire_count
+}
+if {$fire_count == 0} { fail "no comparator firing in the 1.80 V hold" }
+
+# DECISIONS
+# The decision of the cycle that starts at rise k is in FLAG at rise k+1.
+set wrong 0
+set trip_v ""
+set ramp_start_flag ""
+for {set k 0} {$k < [llength $rises] - 1} {incr k} {
+    set row [lindex $rises $k]
+    set next [lindex $rises [expr {$k + 1}]]
+    if {![high ready $next]} continue
+    set supply [value vdd $row]
+    set decision [high flag $next]
+    if {$ramp_start_flag eq "" && [segment $row] == 2} {
+        set ramp_start_flag [high flag $row]
+        if {$ramp_start_flag} { incr wrong }
+    }
+    if {$supply > $trip_high && $decision} { incr wrong }
+    if {$supply < $trip_low && !$decision} { incr wrong }
+    if {$trip_v eq "" && [segment $row] == 2 && $decision && !$ramp_start_flag} {
+        set trip_v $supply
+    }
+}
+if {$ramp_start_flag eq ""} { fail "the ramp never starts with READY high" }
+incr wrong $ready_drops
+
+puts [format "startup_us = %.3f" $startup_us]
+puts [format "n_wait = %d" $n_wait]
+puts [format "vref_ready_mv = %.3f" $vref_ready_mv]
+puts [format "vref_fire_mv = %.3f" $fire_worst]
+puts [format "ramp_start_flag = %d" $ramp_start_flag]
+puts [format "wrong_decisions = %d" $wrong]
+if {$trip_v ne ""} {
+    puts [format "trip_v = %.4f" $trip_v]
+} else {
+    puts stderr "monitor: FLAG never set on the ramp, or was set at its start"
+}

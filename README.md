@@ -1,0 +1,108 @@
+# atimon
+
+atimon is a duty-cycled brown-out monitor hard macro for the always-on domain on SKY130. It runs from the supply that it watches and raises FLAG while VDD is below 1.62 V. Once per cycle of the 1 MHz bench clock a switched-capacitor divider samples VDD onto node X, and a PMOS-input StrongARM comparator decides whether X is below VREF, the output of a three-transistor subthreshold reference. A 6-bit capacitive trim DAC shifts X to cancel the comparator offset, and the trim code is found by a successive-approximation search each time the macro wakes.
+
+```
+            +-------+ VREF
+VDD --------| ref3t |----------+---------------------------+
+            +-------+          | X reset (calibration)     | INN held on C_H
+            +-------+     +----+----+   X    +-----------+ v  +---------+ DEC +------------+
+VDD --------| scdiv |-----| node X  |------->| strongarm |--->| srlatch |---->| atimon_cal |--> FLAG, READY
+            +-------+     +--+---+--+        +-----------+    +---------+     |   (RTL)    |
+                        C_SP |   | C_SN            ^ PH_CMP                   +-----+------+
+                     +-------+---+-------+         |                                | TRIM, HALF, CAL, RUN
+                     | trimdac  BP   BN  |<--------+--------------------------------+
+                     +-------------------+         |
+CLK --[dlclkp: EN & !PD]--> GCLK --------------> phasegen (PH_RST, PH_STEP, PH_CMP)
+```
+
+## Results
+
+All figures are from `signoff sim signoff/atimon.toml BENCH --corner CORNER` runs on 2026-12-25, one bench at one corner, on the schematic with estimated wire loads: offset and trim of commit d77909e, the others of commit c9dc6b7, whose circuits and benches are the same apart from the offset bench's tolerance and the trim bench's reference and comparator load. Nothing is drawn or extracted yet.
+
+In CI (`.ci/run` on a fresh clone of commit 537c1a1, 2026-12-25, with an empty HOME) `signoff run signoff/atimon.toml` met all eleven transistor rows of the table below at the same figures and ended SIGNOFF OPEN; the eight rows that it failed are the model, logic-bench, reset and flow rows, which are not built yet and are on the pending list. The trip spread row comes from that CI run.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| function_typical, wrong decisions | 0 | 0 | | |
+| function_corners, wrong decisions (0 °C and 85 °C) | 0 | 0, 0 | 0, 0 | 0, 0 |
+| trip_point (27 °C; 0 °C and 85 °C) | 1.539 V to 1.701 V | 1.6165 V; 1.6185 V, 1.6035 V | 1.5735 V, 1.5775 V | 1.6165 V, 1.6185 V |
+| trip spread, 8 mismatch samples at tt (stretch goal 1.5795 V to 1.6605 V at 3σ; missed, pending) | | σ 24.0 mV, 3σ 1.533 V to 1.677 V | | |
+| startup | 100 µs | 84.8 µs | 84.8 µs | 84.8 µs |
+| residual_offset, 10 mismatch samples | 2 mV | 1.214 mV at worst | 1.224 mV at worst | 1.445 mV at worst |
+| raw_offset, 10 mismatch samples (reported) | | −20.4 mV to 5.5 mV, σ 7.5 mV | −8.5 mV to 5.0 mV, σ 4.1 mV | −45.5 mV to 11.9 mV, σ 17 mV |
+| trim_span | 60 mV | 68.9 mV | 69.4 mV | 68.1 mV |
+| decision_time | 10 ns | 1.44 ns | 5.07 ns | 1.31 ns |
+| reference_noise (0 °C, 85 °C) | 150 µV | 64.2 µV, 73.0 µV | 60.2 µV, 67.7 µV | 69.2 µV, 77.4 µV |
+| reference_startup | 90 µs | 7.19 µs | 49.4 µs | 0.88 µs |
+| supply_current | 3 µA | 1.36 µA | | |
+| powerdown_current | 50 nA | 12.0 nA | | |
+
+The figures that the design review asked to see, from the same runs:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| N_WAIT (monitor) | 76 | 76 | 76 |
+| VREF at the end of the search minus its settled value (monitor) | −0.13 mV | −0.08 mV | 0.00 mV |
+| VREF at each firing in the 1.80 V hold minus its settled value, worst (monitor) | −0.90 mV | 1.40 mV | −0.74 mV |
+| LSB at 1.4 V (trim) | 2.22 mV | 2.24 mV | 2.20 mV |
+| BP lowest and highest (trim) | −11 mV, 1.503 V | −11 mV, 1.171 V | −9 mV, 1.625 V |
+| BN lowest and highest (trim) | 0.229 V, 1.829 V | 0.201 V, 1.421 V | 0.231 V, 1.970 V |
+| VREF (refstart) | 142.9 mV | 140.6 mV | 142.2 mV |
+
+
+Rows that are not met, and parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
+
+## Sign-off
+
+The project is judged by `signoff`, the sign-off command installed on the chip machine (`signoff help`). It is a tool the project needs and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+## Using it
+
+| Command | What it does |
+|---|---|
+| `make` | compiles the logic for the co-simulation and synthesises it to sky130_fd_sc_hd gates in build/ |
+| `make tt` | runs the whole monitor once at tt and 27 °C (`signoff sim signoff/atimon.toml monitor --corner tt`, no mismatch samples) |
+| `make test` | CI's tests: lint, the logic testbench, the measurement tests, then `signoff run signoff/atimon.toml` |
+| `make refsweep` | sweeps the reference over ss, tt and ff at 0, 27 and 85 °C into runs/refsweep/ |
+| `make slice` | times ten cycles of the whole circuit with the logic as gates |
+| `make plots` | redraws the datasheet curves from runs/refsweep and the last tt monitor run |
+
+`.ci/run` installs what is missing, builds from source and runs `make test`. It needs ngspice 45, Icarus Verilog 13, Yosys with read_slang, Verilator, tclsh with tcllib, the sky130A PDK in `$PDK_ROOT`, and `signoff`. `make plots` also needs ImageMagick.
+
+## Run times
+
+CPU times on this machine, one ngspice thread each. The slice and the later `make tt` were timed alone on 2026-12-25, on the tree of the commit that moved the loop decks' solver settings into benches/loop_solver.spice (the slice deck before that move, timed in turn with it, took as long within that spread); the monitor, offset and power times are from the single-bench runs of the Results section, with other benches running beside them; the whole-CI time is from the CI run named there.
+
+| Run | CPU time |
+|---|---|
+| ten-cycle slice of the whole circuit with the logic as gates (`make slice`, the first ten cycles after wake) | 47 s to 97 s in ten runs of the same deck on 2026-12-25 |
+| one monitor run (`make tt`, about 270 clock cycles, logic in Icarus) | 226 s at tt, 231 s to 255 s at the other corners; 320 s in one `make tt` on 2026-12-25 |
+| one offset run (152 clock cycles, logic in Icarus, reltol=1e-4) | about 110 s to 180 s |
+| the power run (210 clock cycles, logic as gates) | 1155 s |
+| each block bench (trim, decision, refstart, refnoise) | under 30 s |
+| the whole CI (`.ci/run` on a fresh clone, 8 cores, commit 537c1a1) | 2391 s wall clock; `signoff run` starts the power run about 21 minutes in and it runs alone for its last 19 minutes |
+
+The power run is over the 5 minute budget that the plan sets for a whole-circuit run, because the 97 synthesised cells (build/synth.log) add about 1,270 transistors, counted from the kit's cell netlists, that ngspice evaluates at every time step. It is given 60 minutes in signoff/atimon.toml, and it keeps the whole CI at 40 minutes against the 30 minute aim.
+
+The slice deck took from 47 s to 97 s of CPU from one run to the next on this machine, so each time above is one reading and not a bound. The monitor run is over its 5 minute budget in the slowest reading, and both misses are on the pending list.
+
+## Departures from the plan
+
+- M3 of the reference is the kit's native nfet_03v3_nvt. The specification asks for nfet_01v8 and nfet_01v8_lvt, but an nfet_01v8_lvt of 400 µm with its gate on its source passed only 23 pA at ss and 0 °C and 1.0 nA at tt in refstart (schematic, a run made while building; Design failures, Reference), so start-up could not reach 8 nA at ss and 0 °C. This stands in signoff/pending.
+- The trim DAC takes HALF from the logic in place of CAL, because the half-LSB plate must stay still in the sign cycle, which is a calibration cycle.
+- The offset bench steps X through one unit capacitor instead of ramping the comparator's reference input. A switch between C_H and the comparator isolated INN during the kick and made the comparator read INN tens of millivolts high (the offset bench before commit 2bdd8fa, schematic), so INN keeps its own hold capacitor and X is moved instead.
+- The loop decks break the solver step at each clock edge and in the window where PH_CMP rises (Design failures, Comparator and latch). The settings are in benches/loop_solver.spice, which each loop deck includes.
+
+## Layout of the tree
+
+| Folder | Contents |
+|---|---|
+| cells/ | one block per file, hand-written SPICE (unit capacitor instances typed out by tools/units.tcl), and the top level cells/atimon.spice |
+| rtl/ | the calibration logic |
+| benches/ | ngspice decks, one per transistor row, the solver settings that the loop decks include, and the co-simulation pins |
+| tools/ | synthesis, gate netlist, measurement and sweep scripts in Tcl |
+| tests/ | the logic testbench, measurement tests and their generated cases |
+| runs/ | recorded sweeps with the run that made them |
+| doc/ | datasheet, design review, design failures, plots |
+| signoff/ | configuration, the locked limits and the pending list |
