@@ -62,7 +62,7 @@ FLAG is valid from the edge that raises READY. The logic holds FLAG low and READ
 Figures
 -------
 
-Figures are from ``signoff sim`` runs on 2026-12-25 (offset and trim of commit d77909e, the others of commit c9dc6b7), on the schematic with estimated wire loads.
+Figures are from the CI run of commit 32dd7b1 (2026-12-25), read from the log that ``signoff run`` keeps of each bench at each corner, on the schematic with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -81,7 +81,7 @@ Figures are from ``signoff sim`` runs on 2026-12-25 (offset and trim of commit d
      - σ 24.0 mV, samples from 1.5705 V to 1.6325 V
      -
      -
-     - monitor, CI run of commit 537c1a1
+     - monitor
    * - Wrong decisions outside 1.539 V to 1.701 V
      - 0
      - 0
@@ -148,7 +148,7 @@ VREF over temperature at 1.8 V for the three process corners, from ``make refswe
 
 .. image:: plots/monitor_tt.png
 
-The whole macro at tt: wake at 1.8 V, hold at 1.80 V, ramp from 1.75 V at 1 mV per clock until three clocks after FLAG sets, then 1.40 V. Drawn by ``make plots`` from the tt monitor run of ``make tt`` at commit c9dc6b7 (schematic).
+The whole macro at tt: wake at 1.8 V, hold at 1.80 V, ramp from 1.75 V at 1 mV per clock until three clocks after FLAG sets, then 1.40 V. Drawn by ``make plots`` from the tt monitor run of ``make tt`` on a clone of commit 32dd7b1 (schematic).
 
 Area
 ----

@@ -51,11 +51,11 @@ The findings below come from hand calculation on the plan before any block was d
      - A whole-circuit run with the logic as gates takes 10 to 30 minutes.
      - serious for CI
      - The monitor and offset decks run the RTL in Icarus through d_cosim behind kit buffers. Only the power deck keeps the gates.
-     - CPU time of the ten-cycle slice and of one monitor run in the README
+     - CPU time of the ten-cycle slice and of one monitor run (atimon, Run times)
    * - DR9
      - The trim shift scales with VDD, so an offset calibrated at 1.95 V moves the trip by 1.1%.
      - minor
-     - The plan sizes the input pair for σ(Vos) of 3 mV or less; the first cut reaches 7.5 mV at tt, and the trip spread stretch goal is missed (σ 24.0 mV over 8 samples in the CI run of commit 537c1a1, schematic). Both are on the pending list. Periodic recalibration is left as a later mode.
+     - The plan sizes the input pair for σ(Vos) of 3 mV or less; the first cut reaches 7.5 mV at tt, and the trip spread stretch goal is missed (σ 24.0 mV over 8 samples in the CI run of commit 32dd7b1, schematic). Both are on the pending list. Periodic recalibration is left as a later mode.
      - trip_sigma and trip_spread over 8 mismatch samples
    * - DR10
      - The X-to-VREF switch injects charge into VREF in calibration only.

@@ -3,7 +3,7 @@ Design failures
 
 Each entry is a failure met while building atimon, with its cause and the fix that now stands in the tree.
 
-Every figure here is from the schematic with estimated wire loads, in a run made while building on the tree of that time; the run is named under each entry. Those runs' outputs were scratch under build/ and are not kept. Figures of the present circuit, with their runs, are in the README and the datasheet.
+Every figure here is from the schematic with estimated wire loads, in a run made while building on the tree of that time; the run is named under each entry. Those runs' outputs were scratch under build/ and are not kept. Figures of the present circuit, with their runs, are in atimon (Results) and the datasheet (Figures).
 
 Reference
 ---------
@@ -74,6 +74,10 @@ Gate-level logic gained wait counts
 Search and ramp disagreed in the offset bench
   One mismatch sample at ff_hot searched as if the offset were about −10 mV and then read the comparator as if it were below −13.4 mV, so the ramp found no flip point. The same run at reltol=1e-4 gives a raw offset of −15.0 mV, a code of −5 and a residual of 0.1 mV. The offset bench now runs at reltol=1e-4. The monitor keeps the default to stay within its run-time budget, so its trip points may carry an error of the same kind, which has not been measured.
   Run: offset with ten mismatch samples at ff_hot, at default tolerances and at reltol=1e-4.
+
+A switch in front of the hold capacitor made the comparator read INN high
+  The first offset bench ramped the comparator's reference input, with a switch between C_H and the comparator to keep the ramp off INN. That switch isolated INN while the tail turned on, so the kick of the input pair moved INN alone and the comparator read it tens of millivolts high. INN now keeps its own hold capacitor, as in the macro, and the bench moves X by stepping one unit capacitor instead (atimon, Departures from the plan).
+  Run: the first form of the offset bench at tt; that form is not kept.
 
 Divider, trim DAC and phases
 ----------------------------

@@ -18,9 +18,7 @@ CLK --[dlclkp: EN & !PD]--> GCLK --------------> phasegen (PH_RST, PH_STEP, PH_C
 
 ## Results
 
-All figures are from `signoff sim signoff/atimon.toml BENCH --corner CORNER` runs on 2026-12-25, one bench at one corner, on the schematic with estimated wire loads: offset and trim of commit d77909e, the others of commit c9dc6b7, whose circuits and benches are the same apart from the offset bench's tolerance and the trim bench's reference and comparator load. Nothing is drawn or extracted yet.
-
-In CI (`.ci/run` on a fresh clone of commit 537c1a1, 2026-12-25, with an empty HOME) `signoff run signoff/atimon.toml` met all eleven transistor rows of the table below at the same figures and ended SIGNOFF OPEN; the eight rows that it failed are the model, logic-bench, reset and flow rows, which are not built yet and are on the pending list. The trip spread row comes from that CI run.
+All figures are from the CI run of commit 32dd7b1 (`.ci/run` on a fresh clone, 2026-12-25, with an empty HOME), read from the logs that `signoff run signoff/atimon.toml` keeps of each bench at each corner, on the schematic with estimated wire loads. Nothing is drawn or extracted yet. That run met all eleven transistor rows of the table below and ended SIGNOFF OPEN; the eight rows that it failed are the model, logic-bench, reset and flow rows, which are not built yet and are on the pending list.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -38,7 +36,7 @@ In CI (`.ci/run` on a fresh clone of commit 537c1a1, 2026-12-25, with an empty H
 | supply_current | 3 µA | 1.36 µA | | |
 | powerdown_current | 50 nA | 12.0 nA | | |
 
-The figures that the design review asked to see, from the same runs:
+The figures that the design review asked to see, from the same run:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -72,26 +70,26 @@ The project is judged by `signoff`, the sign-off command installed on the chip m
 
 ## Run times
 
-CPU times on this machine, one ngspice thread each. The slice and the later `make tt` were timed alone on 2026-12-25, on the tree of the commit that moved the loop decks' solver settings into benches/loop_solver.spice (the slice deck before that move, timed in turn with it, took as long within that spread); the monitor, offset and power times are from the single-bench runs of the Results section, with other benches running beside them; the whole-CI time is from the CI run named there.
+Times on this machine, one ngspice thread each. `make slice` and `make tt` were timed alone with `/usr/bin/time` on 2026-12-25, on a clone of commit 32dd7b1 right after its CI run, and their CPU time is given. The monitor, offset, power and block-bench times are the wall-clock times of each run inside the CI run of the Results section, taken from its run folders, with eight runs at a time on the 8 cores, so they are close to each run's CPU time but not the same thing.
 
-| Run | CPU time |
+| Run | Time |
 |---|---|
-| ten-cycle slice of the whole circuit with the logic as gates (`make slice`, the first ten cycles after wake) | 47 s to 97 s in ten runs of the same deck on 2026-12-25 |
-| one monitor run (`make tt`, about 270 clock cycles, logic in Icarus) | 226 s at tt, 231 s to 255 s at the other corners; 320 s in one `make tt` on 2026-12-25 |
-| one offset run (152 clock cycles, logic in Icarus, reltol=1e-4) | about 110 s to 180 s |
-| the power run (210 clock cycles, logic as gates) | 1155 s |
-| each block bench (trim, decision, refstart, refnoise) | under 30 s |
-| the whole CI (`.ci/run` on a fresh clone, 8 cores, commit 537c1a1) | 2391 s wall clock; `signoff run` starts the power run about 21 minutes in and it runs alone for its last 19 minutes |
+| ten-cycle slice of the whole circuit with the logic as gates (`make slice`, the first ten cycles after wake) | 47 s of CPU |
+| one monitor run (about 270 clock cycles, logic in Icarus) | 204 s wall at ff_hot, 207 s at tt, 240 s at ss_cold, 188 s to 270 s over all 17 runs of CI; 204 s of CPU in `make tt` |
+| one offset run (152 clock cycles, logic in Icarus, reltol=1e-4) | 157 s to 170 s wall |
+| the power run (210 clock cycles, logic as gates) | 1234 s wall |
+| each block bench (trim, decision, refstart, refnoise) | 12 s wall at the most |
+| the whole CI (`.ci/run` on a fresh clone, 8 cores) | 2331 s wall clock; `signoff run` starts the power run about 18 minutes in and it runs alone for its last 20 minutes |
 
-The power run is over the 5 minute budget that the plan sets for a whole-circuit run, because the 97 synthesised cells (build/synth.log) add about 1,270 transistors, counted from the kit's cell netlists, that ngspice evaluates at every time step. It is given 60 minutes in signoff/atimon.toml, and it keeps the whole CI at 40 minutes against the 30 minute aim.
+The power run is over the 5 minute budget that the plan sets for a whole-circuit run, because the 97 synthesised cells (build/synth.log) add about 1,270 transistors, counted from the kit's cell netlists, that ngspice evaluates at every time step. It is given 60 minutes in signoff/atimon.toml, and it keeps the whole CI at 39 minutes against the 30 minute aim.
 
-The slice deck took from 47 s to 97 s of CPU from one run to the next on this machine, so each time above is one reading and not a bound. The monitor run is over its 5 minute budget in the slowest reading, and both misses are on the pending list.
+Each time above is one reading and not a bound: in the runs made while building, the slice deck took from 47 s to 97 s of CPU from one run to the next, and one `make tt` took 320 s, over the 5 minute budget of a monitor run. The power run's miss and the monitor's spread are on the pending list.
 
 ## Departures from the plan
 
 - M3 of the reference is the kit's native nfet_03v3_nvt. The specification asks for nfet_01v8 and nfet_01v8_lvt, but an nfet_01v8_lvt of 400 µm with its gate on its source passed only 23 pA at ss and 0 °C and 1.0 nA at tt in refstart (schematic, a run made while building; Design failures, Reference), so start-up could not reach 8 nA at ss and 0 °C. This stands in signoff/pending.
 - The trim DAC takes HALF from the logic in place of CAL, because the half-LSB plate must stay still in the sign cycle, which is a calibration cycle.
-- The offset bench steps X through one unit capacitor instead of ramping the comparator's reference input. A switch between C_H and the comparator isolated INN during the kick and made the comparator read INN tens of millivolts high (the offset bench before commit 2bdd8fa, schematic), so INN keeps its own hold capacitor and X is moved instead.
+- The offset bench steps X through one unit capacitor instead of ramping the comparator's reference input. A switch between C_H and the comparator isolated INN during the kick and made the comparator read INN tens of millivolts high (the first form of the offset bench, schematic, runs made while building; Design failures, Comparator and latch), so INN keeps its own hold capacitor and X is moved instead.
 - The loop decks break the solver step at each clock edge and in the window where PH_CMP rises (Design failures, Comparator and latch). The settings are in benches/loop_solver.spice, which each loop deck includes.
 
 ## Layout of the tree
