@@ -86,9 +86,9 @@ The findings below come from hand calculation on the plan before any block was d
      - The monitor ramp started at 1.70 V inside the pass window, so a macro that trips at 1.75 V passed, and a FLAG stuck high gave no wrong decision at ss_cold.
      - serious
      - After the wake the monitor holds 1.80 V and counts a high FLAG as wrong, starts the 1 mV per clock ramp at 1.75 V, and counts a FLAG already set at the ramp start as wrong with no trip point.
-     - monitor at every corner, measurement tests of the monitor script (trip at 1.74 V and 1.78 V, FLAG stuck high and low)
+     - monitor at every corner with the project's row ramp_start_clear, measurement tests of the monitor script (trip at 1.74 V and 1.78 V, FLAG stuck high and low)
    * - R2-2
      - READY rose one cycle before FLAG held its first normal decision, so a wake at 1.40 V showed READY with FLAG low.
      - serious
      - READY rises on the same clock edge that loads the first normal decision into FLAG.
-     - logic testbench (FLAG checked at READY on both sides of the trip), monitor counting from the READY edge
+     - logic testbench (FLAG checked at READY on both sides of the trip), the project's row ready_flag_valid on the monitor at every corner (ss_cold wakes at 1.40 V, where READY and FLAG rise together at 87.0 µs in the CI run of commit 32dd7b1), measurement tests with FLAG one cycle late after READY

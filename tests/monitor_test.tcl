@@ -13,11 +13,19 @@ expect typical $figures wrong_decisions 0 0
 expect typical $figures startup_us 69.9 70.1
 expect typical $figures n_wait 60 60
 expect typical $figures ramp_start_flag 0 0
+expect typical $figures ready_flag_wrong 0 0
 
 # WAKE AT 1.40 V, FLAG HIGH FROM READY
 set figures [run_case low_wake {-wake 1.40 -trip 1.62}]
 expect low_wake $figures wrong_decisions 0 0
 expect low_wake $figures trip_v 1.6185 1.6205
+expect low_wake $figures ready_flag_wrong 0 0
+
+# WAKE AT 1.40 V, FLAG ONE CYCLE LATE AFTER READY
+set figures [run_case late_flag {-wake 1.40 -trip 1.62 -flag_lag 1}]
+expect late_flag $figures ready_flag_wrong 1 1
+expect late_flag $figures wrong_decisions 1 1
+expect late_flag $figures trip_v 1.6185 1.6205
 
 # TRIP TOO HIGH, INSIDE THE RAMP
 set figures [run_case high_trip {-trip 1.74}]
@@ -38,6 +46,9 @@ expect low_trip $figures wrong_decisions 5 100
 # STUCK FLAG
 set figures [run_case stuck_high {-flag high}]
 expect stuck_high $figures wrong_decisions 80 1000
+expect stuck_high $figures ready_flag_wrong 1 1
+set figures [run_case stuck_low_low_wake {-wake 1.40 -flag low}]
+expect stuck_low_low_wake $figures ready_flag_wrong 1 1
 set figures [run_case stuck_low {-flag low}]
 expect stuck_low $figures trip_v absent absent
 expect stuck_low $figures wrong_decisions 10 1000

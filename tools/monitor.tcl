@@ -81,9 +81,12 @@ if {$fire_count == 0} { fail "no comparator firing in the 1.80 V hold" }
 
 # DECISIONS
 # The decision of the cycle that starts at rise k is in FLAG at rise k+1.
+# The first one counted is the one in FLAG when READY rises, so a wake at
+# 1.40 V checks that FLAG is already high with READY (design review R2-2).
 set wrong 0
 set trip_v ""
 set ramp_start_flag ""
+set ready_flag_wrong ""
 for {set k 0} {$k < [llength $rises] - 1} {incr k} {
     set row [lindex $rises $k]
     set next [lindex $rises [expr {$k + 1}]]
@@ -94,13 +97,15 @@ for {set k 0} {$k < [llength $rises] - 1} {incr k} {
         set ramp_start_flag [high flag $row]
         if {$ramp_start_flag} { incr wrong }
     }
-    if {$supply > $trip_high && $decision} { incr wrong }
-    if {$supply < $trip_low && !$decision} { incr wrong }
+    set is_wrong [expr {($supply > $trip_high && $decision) || ($supply < $trip_low && !$decision)}]
+    if {$ready_flag_wrong eq ""} { set ready_flag_wrong $is_wrong }
+    incr wrong $is_wrong
     if {$trip_v eq "" && [segment $row] == 2 && $decision && !$ramp_start_flag} {
         set trip_v $supply
     }
 }
 if {$ramp_start_flag eq ""} { fail "the ramp never starts with READY high" }
+if {$ready_flag_wrong eq ""} { fail "no decision is judged with READY high" }
 incr wrong $ready_drops
 
 puts [format "startup_us = %.3f" $startup_us]
@@ -108,6 +113,7 @@ puts [format "n_wait = %d" $n_wait]
 puts [format "vref_ready_mv = %.3f" $vref_ready_mv]
 puts [format "vref_fire_mv = %.3f" $fire_worst]
 puts [format "ramp_start_flag = %d" $ramp_start_flag]
+puts [format "ready_flag_wrong = %d" $ready_flag_wrong]
 puts [format "wrong_decisions = %d" $wrong]
 if {$trip_v ne ""} {
     puts [format "trip_v = %.4f" $trip_v]

@@ -5,7 +5,7 @@
 
 array set option {
     -wake 1.8 -trip 1.62 -startup 70.0 -n_wait 60 -flag normal -ready yes
-    -kicks {} -garble 0 -repeat 0 -backwards 0
+    -kicks {} -garble 0 -repeat 0 -backwards 0 -flag_lag 0
 }
 set out_path [lindex $argv 0]
 array set option [lrange $argv 1 end]
@@ -60,7 +60,9 @@ for {set row 0} {$row <= $rows} {incr row} {
         }
     }
     set ready [expr {$option(-ready) eq "yes" && $t >= $t_ready}]
-    set shown_flag [expr {$ready ? $flag : 0}]
+    # -flag_lag N holds FLAG low for N cycles after READY rises, as when
+    # READY rose before the first normal decision reached FLAG.
+    set shown_flag [expr {$ready && $t >= $t_ready + $option(-flag_lag) ? $flag : 0}]
 
     set ph_cmp [expr {$phase >= 0.625 && $phase < 0.875 ? $vdd : 0.0}]
     set vref 0.15

@@ -35,6 +35,10 @@ All figures are from the CI run of commit 32dd7b1 (`.ci/run` on a fresh clone, 2
 | reference_startup | 90 µs | 7.19 µs | 49.4 µs | 0.88 µs |
 | supply_current | 3 µA | 1.36 µA | | |
 | powerdown_current | 50 nA | 12.0 nA | | |
+| ramp_start_clear, FLAG set where the ramp starts at 1.75 V (project's row; 0 °C and 85 °C) | 0 | 0, 0 | 0, 0 | 0, 0 |
+| ready_flag_valid, wrong FLAG on the edge that raises READY (project's row; 0 °C and 85 °C) | 0 | 0, 0 | 0, 0 | 0, 0 |
+
+The project's two rows keep two cases of the second design review (R2-1 and R2-2 in the design review): a FLAG already set where the ramp starts, and a FLAG that is not yet valid when READY rises, which the ss_cold runs test with their wake at 1.40 V. They were added after the CI run above: their figures in the table are the monitor script of this tree run on that CI run's monitor tables, and `signoff run` judges them on its own runs from now on.
 
 The figures that the design review asked to see, from the same run:
 
