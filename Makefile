@@ -5,7 +5,7 @@ CONFIG := signoff/atimon.toml
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 export TMPDIR := /tmp
 
-.PHONY: all logic refsweep tt slice plots check test clean
+.PHONY: all logic refsweep tt corners slice plots check test clean
 
 all: logic
 
@@ -29,6 +29,15 @@ refsweep:
 
 tt: all
 	$(SIGNOFF) sim $(CONFIG) monitor --corner tt --samples 0 -j 1 --at temp=27
+
+# The whole monitor at the extreme corners (ss_cold at 1.4 V, ff_hot at
+# 1.95 V) and at both ends of the temperature range, one ngspice thread
+# per run, in a folder of its own so that the tt run of make tt stays.
+CORNERS ?= ss_cold,ff_hot
+TEMPS ?= 0,85
+corners: all
+	$(SIGNOFF) sim $(CONFIG) monitor --corner $(CORNERS) --samples 0 -j 4 --at temp=$(TEMPS) \
+	    --out build/signoff/corners
 
 slice: all
 	$(SIGNOFF) sim $(CONFIG) slice --corner tt --samples 0 -j 1

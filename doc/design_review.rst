@@ -55,7 +55,7 @@ The findings below come from hand calculation on the plan before any block was d
    * - DR9
      - The trim shift scales with VDD, so an offset calibrated at 1.95 V moves the trip by 1.1%.
      - minor
-     - The plan sizes the input pair for σ(Vos) of 3 mV or less; the first cut reaches 7.5 mV at tt, and the trip spread stretch goal is missed (σ 24.0 mV over 8 samples in the CI run of commit 32dd7b1, schematic). Both are on the pending list. Periodic recalibration is left as a later mode.
+     - The plan sizes the input pair for σ(Vos) of 3 mV or less; the first cut reaches 7.5 mV at tt over ten samples, and the trip spread stretch goal is missed with σ 24.0 mV over 8 samples (both in the CI run of commit 32dd7b1, schematic). Both are on the pending list. Periodic recalibration is left as a later mode.
      - trip_sigma and trip_spread over 8 mismatch samples
    * - DR10
      - The X-to-VREF switch injects charge into VREF in calibration only.
@@ -91,4 +91,4 @@ The findings below come from hand calculation on the plan before any block was d
      - READY rose one cycle before FLAG held its first normal decision, so a wake at 1.40 V showed READY with FLAG low.
      - serious
      - READY rises on the same clock edge that loads the first normal decision into FLAG.
-     - logic testbench (FLAG checked at READY on both sides of the trip), the project's row ready_flag_valid on the monitor at every corner (ss_cold wakes at 1.40 V, where READY and FLAG rise together at 87.0 µs in the CI run of commit 32dd7b1), measurement tests with FLAG one cycle late after READY
+     - logic testbench (FLAG checked at READY on both sides of the trip), the project's row ready_flag_valid on the monitor at every corner (ss_cold wakes at 1.40 V, where READY and FLAG rise together at 87.0 µs in the CI run of commit 32dd7b1, schematic), measurement tests with FLAG one cycle late after READY

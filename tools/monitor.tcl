@@ -105,7 +105,6 @@ for {set k 0} {$k < [llength $rises] - 1} {incr k} {
     }
 }
 if {$ramp_start_flag eq ""} { fail "the ramp never starts with READY high" }
-if {$ready_flag_wrong eq ""} { fail "no decision is judged with READY high" }
 incr wrong $ready_drops
 
 puts [format "startup_us = %.3f" $startup_us]

@@ -38,7 +38,7 @@ All figures are from the CI run of commit 32dd7b1 (`.ci/run` on a fresh clone, 2
 | ramp_start_clear, FLAG set where the ramp starts at 1.75 V (project's row; 0 °C and 85 °C) | 0 | 0, 0 | 0, 0 | 0, 0 |
 | ready_flag_valid, wrong FLAG on the edge that raises READY (project's row; 0 °C and 85 °C) | 0 | 0, 0 | 0, 0 | 0, 0 |
 
-The project's two rows keep two cases of the second design review (R2-1 and R2-2 in the design review): a FLAG already set where the ramp starts, and a FLAG that is not yet valid when READY rises, which the ss_cold runs test with their wake at 1.40 V. They were added after the CI run above: their figures in the table are the monitor script of this tree run on that CI run's monitor tables, and `signoff run` judges them on its own runs from now on.
+The project's two rows keep two cases of the second design review (R2-1 and R2-2 in the design review): a FLAG already set where the ramp starts, and a FLAG that is not yet valid when READY rises, which the ss_cold runs test with their wake at 1.40 V. They were added after the CI run above: their figures in the table are the monitor script of this tree run on that CI run's monitor tables (schematic), and the CI run of commit 5b76519 judged both rows met on its own runs, with 0 at every corner and temperature.
 
 The figures that the design review asked to see, from the same run:
 
@@ -67,6 +67,7 @@ The project is judged by `signoff`, the sign-off command installed on the chip m
 | `make tt` | runs the whole monitor once at tt and 27 °C (`signoff sim signoff/atimon.toml monitor --corner tt`, no mismatch samples) |
 | `make test` | CI's tests: lint, the logic testbench, the measurement tests, then `signoff run signoff/atimon.toml` |
 | `make refsweep` | sweeps the reference over ss, tt and ff at 0, 27 and 85 °C into runs/refsweep/ |
+| `make corners` | runs the whole monitor at ss_cold (1.4 V) and ff_hot (1.95 V), each at 0 °C and 85 °C, four runs at a time (`CORNERS=` and `TEMPS=` narrow it) |
 | `make slice` | times ten cycles of the whole circuit with the logic as gates |
 | `make plots` | redraws the datasheet curves from runs/refsweep and the last tt monitor run |
 
