@@ -5,7 +5,7 @@ CONFIG := signoff/atimon.toml
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 export TMPDIR := /tmp
 
-.PHONY: all logic refsweep tt corners slice plots check test clean
+.PHONY: all logic layout refsweep tt corners slice plots check test clean
 
 all: logic
 
@@ -22,6 +22,18 @@ build/atimon_cal_gates.json build/atimon_cal_gates_sim.v: rtl/atimon_cal.sv tool
 
 build/atimon_cal_gates.spice: build/atimon_cal_gates.json tools/gates2spice.tcl
 	tclsh tools/gates2spice.tcl $< $@
+
+# LAYOUT
+# Each layout/CELL.tcl draws its cell from the kit's generators and writes build/gds/CELL.gds.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
+
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.tcl
+	mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/gds/$*.log 2>&1 || { tail -20 build/gds/$*.log; exit 1; }
+	test -s $@ || { echo "layout: $< wrote no $@"; exit 1; }
 
 # DESIGN RUNS
 refsweep:
