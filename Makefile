@@ -4,8 +4,11 @@ SIGNOFF ?= signoff
 CONFIG := signoff/atimon.toml
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 export TMPDIR := /tmp
+comma := ,
+empty :=
+space := $(empty) $(empty)
 
-.PHONY: all logic layout refsweep tt corners slice plots check test clean
+.PHONY: all logic kitcells layout refsweep tt corners crossings slice plots check test clean
 
 all: logic
 
@@ -22,6 +25,18 @@ build/atimon_cal_gates.json build/atimon_cal_gates_sim.v: rtl/atimon_cal.sv tool
 
 build/atimon_cal_gates.spice: build/atimon_cal_gates.json tools/gates2spice.tcl
 	tclsh tools/gates2spice.tcl $< $@
+
+# KIT CELLS
+# The committed list must equal the one built here, which signoff checks.
+KITCELL_SOURCES := build/atimon_cal_gates.spice $(wildcard cells/*.spice) $(wildcard benches/*.sp)
+
+logic: build/kitcells.toml
+
+build/kitcells.toml: $(KITCELL_SOURCES) tools/kitcells.tcl
+	tclsh tools/kitcells.tcl $@ $(KITCELL_SOURCES)
+
+kitcells: build/kitcells.toml
+	cp build/kitcells.toml signoff/include/kitcells.toml
 
 # LAYOUT
 # Each layout/CELL.tcl draws its cell from the kit's generators and writes build/gds/CELL.gds.
@@ -50,6 +65,25 @@ TEMPS ?= 0,85
 corners: all
 	$(SIGNOFF) sim $(CONFIG) monitor --corner $(CORNERS) --samples 0 -j 4 --at temp=$(TEMPS) \
 	    --out build/signoff/corners
+
+# Each block's shortest bench once at every crossing of signoff/crossings.toml,
+# and the whole monitor where the passives or the supply move the trip point.
+# A missed row is recorded in the table, so the runs' own verdicts are not used.
+CROSSINGS := ff_1v4_hot_rclow,ff_1v4_cold,ss_1v95_cold,ss_1v4_cold_rclow,ff_1v95_hot_rchigh,sf_1v4_cold,fs_1v4_cold_rchigh
+TRIP_CROSSINGS := ff_1v4_hot_rclow,ss_1v4_cold_rclow,ff_1v95_hot_rchigh,fs_1v4_cold_rchigh
+crossings: all layout
+	rm -rf build/signoff/crossings
+	for bench in decision trim refstart; do \
+	    $(SIGNOFF) sim signoff/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j 4 \
+	        --out build/signoff/crossings/$$bench > build/signoff/crossings.$$bench.log 2>&1; \
+	done
+	-$(SIGNOFF) sim signoff/crossings.toml monitor --corner $(TRIP_CROSSINGS) --samples 0 -j 4 \
+	    --out build/signoff/crossings/monitor > build/signoff/crossings.monitor.log 2>&1
+	mkdir -p runs/crossings
+	tclsh tools/crossings.tcl build/signoff/crossings runs/crossings/crossings.md $(subst $(comma),$(space),$(CROSSINGS))
+	{ echo "command: make crossings"; date -u +"date: %Y-%m-%d %H:%M UTC"; \
+	  echo "commit: $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches layout || echo ' with uncommitted changes')"; \
+	  grep -h "^Not a sign-off" build/signoff/crossings.*.log | sort -u; } > runs/crossings/run.txt
 
 slice: all
 	$(SIGNOFF) sim $(CONFIG) slice --corner tt --samples 0 -j 1

@@ -3,7 +3,7 @@ atimon power: supply current in normal mode and in power-down with the clock run
 .include cells/atimon.spice
 .include build/atimon_cal_gates.spice
 
-.param t_wake=2.2u t_pd=190u t_end=210u
+.param t_wake=2.2u t_pd=108u t_end=128u
 
 Vsupply vdd 0 {vdd}
 
@@ -37,13 +37,15 @@ run
 * The rows are at tt alone, so READY is judged at half of 1.8 V.
 meas tran t_ready when v(ready)=0.9 rise=1
 let t_start = t_ready + 1u
-let t_stop = t_ready + 101u
-meas tran i_down avg i(vsupply) from=200u to=210u
+* NORMAL-MODE WINDOW
+let n_normal = 20
+let t_stop = t_ready + (n_normal + 1)*1u
+meas tran i_down avg i(vsupply) from=118u to=128u
 let ipd_na = -i_down * 1e9
 echo "ipd_na = $&ipd_na"
 
-if t_stop > 190u
-  echo "power: READY at $&t_ready s leaves fewer than 100 normal cycles"
+if t_stop > 108u
+  echo "power: READY at $&t_ready s leaves fewer than $&n_normal normal cycles"
 else
   meas tran i_normal avg i(vsupply) from=$&t_start to=$&t_stop
   let iavg_ua = -i_normal * 1e6

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module atimon_cal #(
-  parameter int N_WAIT = 76  // 1.5 times refstart settling at ss_cold
+  parameter int N_WAIT = 72  // 1.5 times the slowest refstart settling, fs at 1.4 V and 0 C
 ) (
   input  logic       clk,    // gated clock
   input  logic       en,

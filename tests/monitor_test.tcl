@@ -15,6 +15,19 @@ expect typical $figures n_wait 60 60
 expect typical $figures ramp_start_flag 0 0
 expect typical $figures ready_flag_wrong 0 0
 
+# START-UP AS THE LATER OF READY AND A SETTLED VREF, IN BOTH ORDERS
+set figures [run_case slow_reference {-startup 70.0 -settle 80.0}]
+expect slow_reference $figures startup_us 80.0 81.0
+expect slow_reference $figures ready_us 69.9 70.1
+expect slow_reference $figures vref_settle_us 80.0 81.0
+set figures [run_case fast_reference {-startup 70.0 -settle 40.0}]
+expect fast_reference $figures startup_us 69.9 70.1
+expect fast_reference $figures vref_settle_us 40.0 41.0
+set figures [run_case late_dip {-startup 70.0 -settle 20.0 -late_dip 85.0}]
+expect late_dip $figures startup_us 86.0 87.0
+set figures [run_case still_moving {-settle 95.0}]
+expect still_moving $figures status 1 1
+
 # WAKE AT 1.40 V, FLAG HIGH FROM READY
 set figures [run_case low_wake {-wake 1.40 -trip 1.62}]
 expect low_wake $figures wrong_decisions 0 0

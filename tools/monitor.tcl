@@ -45,8 +45,7 @@ proc segment {row} {
     return [expr {round([value segment $row])}]
 }
 
-# START-UP AND WAIT
-set startup_us [expr {([value time $ready_row] - [value time $en_row]) * 1e6}]
+# WAIT
 set wait_falls 0
 foreach row $falls {
     if {$row > $en_row && $row <= $run_row} { incr wait_falls }
@@ -68,6 +67,32 @@ foreach row $rises {
 if {$wake_rest < 0} { fail "no clock rise between READY and the 1.80 V hold" }
 if {$hold_rest < 0} { fail "no clock rise in the 1.80 V hold" }
 set vref_ready_mv [expr {([value vref $search_rest] - [value vref $wake_rest]) * 1e3}]
+
+# START-UP
+# A decision counts only once VREF stays within 0.5 mV of its settled value,
+# so start-up is the later of READY and the first rise from which it does.
+set last_rests {}
+foreach row $rises {
+    if {$row > $ready_row && $row <= $wake_rest} { lappend last_rests [value vref $row] }
+}
+set last_rests [lrange $last_rests end-9 end]
+if {[llength $last_rests] < 10} { fail "fewer than ten clock rises between READY and the 1.80 V hold" }
+if {[tcl::mathfunc::max {*}$last_rests] - [tcl::mathfunc::min {*}$last_rests] > 0.25e-3} {
+    fail "VREF still moves by more than 0.25 mV over the last ten cycles before the 1.80 V hold"
+}
+set settled_row -1
+foreach row $rises {
+    if {$row <= $en_row || $row > $wake_rest} continue
+    if {abs([value vref $row] - [value vref $wake_rest]) > 0.5e-3} {
+        set settled_row -1
+    } elseif {$settled_row < 0} {
+        set settled_row $row
+    }
+}
+if {$settled_row < 0} { fail "VREF never settles after EN" }
+set vref_settle_us [expr {([value time $settled_row] - [value time $en_row]) * 1e6}]
+set ready_us [expr {([value time $ready_row] - [value time $en_row]) * 1e6}]
+set startup_us [expr {max($ready_us, $vref_settle_us)}]
 
 set fire_worst 0.0
 set fire_count 0
@@ -108,6 +133,8 @@ if {$ramp_start_flag eq ""} { fail "the ramp never starts with READY high" }
 incr wrong $ready_drops
 
 puts [format "startup_us = %.3f" $startup_us]
+puts [format "ready_us = %.3f" $ready_us]
+puts [format "vref_settle_us = %.3f" $vref_settle_us]
 puts [format "n_wait = %d" $n_wait]
 puts [format "vref_ready_mv = %.3f" $vref_ready_mv]
 puts [format "vref_fire_mv = %.3f" $fire_worst]

@@ -4,7 +4,7 @@
 module atimon_cal_tb;
 
 `ifdef GATES
-  localparam int NWait = 76;  // the synthesised default
+  localparam int NWait = 72;  // the synthesised default
 `else
   localparam int NWait = 12;
 `endif

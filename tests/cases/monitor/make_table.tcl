@@ -6,6 +6,7 @@
 array set option {
     -wake 1.8 -trip 1.62 -startup 70.0 -n_wait 60 -flag normal -ready yes
     -kicks {} -garble 0 -repeat 0 -backwards 0 -flag_lag 0
+    -settle 10.0 -late_dip 0
 }
 set out_path [lindex $argv 0]
 array set option [lrange $argv 1 end]
@@ -65,7 +66,13 @@ for {set row 0} {$row <= $rows} {incr row} {
     set shown_flag [expr {$ready && $t >= $t_ready + $option(-flag_lag) ? $flag : 0}]
 
     set ph_cmp [expr {$phase >= 0.625 && $phase < 0.875 ? $vdd : 0.0}]
+    # -settle holds VREF 2 mV low for that long after the wake, and -late_dip
+    # pulls it 1 mV low again at that time for one cycle.
     set vref 0.15
+    if {$t >= $t_wake && $t < $t_wake + $option(-settle)} { set vref 0.148 }
+    if {$option(-late_dip) > 0 && $t >= $t_wake + $option(-late_dip) && $t < $t_wake + $option(-late_dip) + 1} {
+        set vref 0.149
+    }
     if {[segment $t] == 1 && $phase == 0.625} {
         if {$kick_index < [llength $option(-kicks)]} {
             set vref [expr {0.15 + 1e-3 * [lindex $option(-kicks) $kick_index]}]
