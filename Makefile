@@ -8,7 +8,7 @@ comma := ,
 empty :=
 space := $(empty) $(empty)
 
-.PHONY: all logic kitcells layout refsweep tt corners crossings slice plots check test clean
+.PHONY: all logic kitcells layout refsweep tt corners crossings spread slice plots check test clean
 
 all: logic
 
@@ -85,6 +85,24 @@ crossings: all layout
 	  echo "commit: $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches layout || echo ' with uncommitted changes')"; \
 	  grep -h "^Not a sign-off" build/signoff/crossings.*.log | sort -u; } > runs/crossings/run.txt
 
+# The whole monitor on SPREAD_SAMPLES mismatch samples at tt, ss_cold and
+# ff_hot, each at its own temperature, at reltol=1e-4.
+SPREAD_SAMPLES ?= 30
+spread: all layout
+	rm -rf build/signoff/spread
+	mkdir -p build/signoff/spread runs/spread
+	printf 'include = "signoff/atimon.toml"\n\n[spice]\noptions = "reltol=1e-4"\n' > build/spread.toml
+	$(SIGNOFF) sim build/spread.toml monitor --corner tt --at temp=27 --samples $(SPREAD_SAMPLES) -j 8 \
+	    --out build/signoff/spread/tt > build/signoff/spread/tt.log 2>&1 || true
+	$(SIGNOFF) sim build/spread.toml monitor --corner ss_cold --at temp=0 --samples $(SPREAD_SAMPLES) -j 8 \
+	    --out build/signoff/spread/ss_cold > build/signoff/spread/ss_cold.log 2>&1 || true
+	$(SIGNOFF) sim build/spread.toml monitor --corner ff_hot --at temp=85 --samples $(SPREAD_SAMPLES) -j 8 \
+	    --out build/signoff/spread/ff_hot > build/signoff/spread/ff_hot.log 2>&1 || true
+	tclsh tools/spread.tcl runs/spread/spread.md build/signoff/spread/tt build/signoff/spread/ss_cold build/signoff/spread/ff_hot
+	{ echo "command: make spread SPREAD_SAMPLES=$(SPREAD_SAMPLES)"; date -u +"date: %Y-%m-%d %H:%M UTC"; \
+	  echo "commit: $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches layout || echo ' with uncommitted changes')"; \
+	  echo "options: reltol=1e-4"; grep -h "^Not a sign-off" build/signoff/spread/*.log | sort -u; } > runs/spread/run.txt
+
 slice: all
 	$(SIGNOFF) sim $(CONFIG) slice --corner tt --samples 0 -j 1
 
@@ -105,6 +123,7 @@ check: all
 	vvp -n build/atimon_cal_gates_tb.vvp
 	tclsh tests/monitor_test.tcl
 	tclsh tests/offset_test.tcl
+	tclsh tests/spread_test.tcl
 
 test: check
 	@echo "PENDING (signoff/pending):"
