@@ -125,10 +125,27 @@ check: all
 	tclsh tests/offset_test.tcl
 	tclsh tests/spread_test.tcl
 
-test: check
+# Every configuration in signoff/ is run whole. The small ones run beside the
+# whole-macro one, whose power run starts first and ends last.
+OTHER_CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
+
+test: check layout
 	@echo "PENDING (signoff/pending):"
 	@cat signoff/pending
-	$(SIGNOFF) run $(CONFIG)
+	mkdir -p build/logs
+	status=0; \
+	for config in $(OTHER_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    { $(SIGNOFF) run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; } & \
+	done; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	wait; \
+	for config in $(OTHER_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    cat build/logs/$$name.log; \
+	    test "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 || { echo "test: signoff run $$config failed"; status=1; }; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build
