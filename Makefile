@@ -86,20 +86,26 @@ crossings: all layout
 	  grep -h "^Not a sign-off" build/signoff/crossings.*.log | sort -u; } > runs/crossings/run.txt
 
 # The whole monitor on SPREAD_SAMPLES mismatch samples at tt, ss_cold and
-# ff_hot, each at its own temperature, at reltol=1e-4.
+# ff_hot, each at its own temperature, at reltol=1e-4, and the contributors
+# from each block's own runs at the same corner.
 SPREAD_SAMPLES ?= 30
+OFFSET_SAMPLES ?= 10
+SPREAD_AT := tt:27 ss_cold:0 ff_hot:85
 spread: all layout
 	rm -rf build/signoff/spread
 	mkdir -p build/signoff/spread runs/spread
 	printf 'include = "signoff/atimon.toml"\n\n[spice]\noptions = "reltol=1e-4"\n' > build/spread.toml
-	$(SIGNOFF) sim build/spread.toml monitor --corner tt --at temp=27 --samples $(SPREAD_SAMPLES) -j 8 \
-	    --out build/signoff/spread/tt > build/signoff/spread/tt.log 2>&1 || true
-	$(SIGNOFF) sim build/spread.toml monitor --corner ss_cold --at temp=0 --samples $(SPREAD_SAMPLES) -j 8 \
-	    --out build/signoff/spread/ss_cold > build/signoff/spread/ss_cold.log 2>&1 || true
-	$(SIGNOFF) sim build/spread.toml monitor --corner ff_hot --at temp=85 --samples $(SPREAD_SAMPLES) -j 8 \
-	    --out build/signoff/spread/ff_hot > build/signoff/spread/ff_hot.log 2>&1 || true
-	tclsh tools/spread.tcl runs/spread/spread.md build/signoff/spread/tt build/signoff/spread/ss_cold build/signoff/spread/ff_hot
-	{ echo "command: make spread SPREAD_SAMPLES=$(SPREAD_SAMPLES)"; date -u +"date: %Y-%m-%d %H:%M UTC"; \
+	for point in $(SPREAD_AT); do \
+	    corner=$${point%:*}; temp=$${point#*:}; \
+	    for run in monitor:$(SPREAD_SAMPLES) refstart:$(SPREAD_SAMPLES) ratio:$(SPREAD_SAMPLES) offset:$(OFFSET_SAMPLES) trim:0; do \
+	        bench=$${run%:*}; samples=$${run#*:}; \
+	        $(SIGNOFF) sim build/spread.toml $$bench --corner $$corner --at temp=$$temp --samples $$samples -j 8 \
+	            --out build/signoff/spread/$$corner/$$bench > build/signoff/spread/$$corner.$$bench.log 2>&1; \
+	    done; \
+	done
+	tclsh tools/spread.tcl runs/spread/spread.md build/signoff/spread/*/*
+	{ echo "command: make spread SPREAD_SAMPLES=$(SPREAD_SAMPLES) OFFSET_SAMPLES=$(OFFSET_SAMPLES)"; \
+	  date -u +"date: %Y-%m-%d %H:%M UTC"; \
 	  echo "commit: $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches layout || echo ' with uncommitted changes')"; \
 	  echo "options: reltol=1e-4"; grep -h "^Not a sign-off" build/signoff/spread/*.log | sort -u; } > runs/spread/run.txt
 

@@ -56,11 +56,23 @@ incr checks
 set handle [open [file join $work good.md]]
 set table [read $handle]
 close $handle
-if {![regexp {\| tt \| 3 \| 1\.6300 \| 26\.5 \|} $table] || ![regexp {\| ss_cold \| 3 \| 1\.5800 \| 26\.5 \|} $table]} {
-    puts "FAIL good: table is\n$table"
-    incr failures
+# The contributors of the cases are 11.2 mV each for VREF, the tt offset and
+# the residual, 17.7 mV for the ss_cold offset, 1.8 mV for the ratio, 5.3 mV
+# for the quantisation.
+foreach pattern {
+    {\| tt \| 3 \| 1\.6300 \| 26\.5 \| 13\.8 to 166\.3 \|}
+    {\| ss_cold \| 3 \| 1\.5800 \| 26\.5 \|}
+    {\| tt \| 11\.2 \| 11\.2 \| 1\.8 \| 11\.2 \| 5\.3 \| 19\.6 \| 26\.5 \| 17\.8 \|}
+    {\| ss_cold \| 11\.2 \| 17\.7 \| 1\.8 \| 11\.2 \| 5\.3 \| 23\.9 \| 26\.5 \| 11\.5 \|}
+} {
+    incr checks
+    if {![regexp $pattern $table]} {
+        puts "FAIL good: no line like $pattern in\n$table"
+        incr failures
+    }
 }
 expect_status missing 1
+expect_status no_blocks 1
 expect_status no_trip 1
 expect_status garbled 1
 expect_status alone 1

@@ -1,8 +1,8 @@
 #!/usr/bin/env tclsh
 # tclsh tools/spread.tcl OUT.md RUNS ...
-# Trip-point spread of the mismatch samples that signoff sim left under each
-# RUNS folder (spec/monitor/CORNER_sample_N/post.log), with the 95% chi-square
-# interval of sigma.
+# Trip-point spread of the monitor's mismatch samples that signoff sim left
+# under the RUNS folders, with the 95% chi-square interval of sigma, and the
+# contributors measured by each block's own runs at the same corner.
 
 package require math::statistics
 
@@ -26,20 +26,10 @@ proc chisquare_quantile {degrees probability} {
     return [expr {($low + $high) / 2.0}]
 }
 
-proc trip_of {path} {
-    if {![file readable $path]} { fail "cannot read $path" }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set trips [regexp -all -inline -line {^trip_v = (\S+)\s*$} $text]
-    if {[llength $trips] != 2} { fail "$path has no single trip_v" }
-    set value [lindex $trips 1]
-    if {![string is double -strict $value]} { fail "$path: trip_v is not a number: $value" }
-    return $value
-}
-
+# Count, mean, sigma and the 95% interval of sigma.
 proc summary {values} {
     set count [llength $values]
+    if {$count < 2} { fail "fewer than two values" }
     set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
     set squares 0.0
     foreach value $values { set squares [expr {$squares + ($value - $mean) ** 2}] }
@@ -50,36 +40,101 @@ proc summary {values} {
     return [list $count $mean $sigma $low $high]
 }
 
-if {![info exists spread_library]} {
+proc rms {values} {
+    set squares 0.0
+    foreach value $values { set squares [expr {$squares + $value ** 2}] }
+    return [expr {sqrt($squares / [llength $values])}]
+}
+
+# The "name = value" lines of a run's deck log and post log.
+proc run_figures {folder} {
+    set found [dict create]
+    foreach log {run.log post.log} {
+        set path [file join $folder $log]
+        if {![file readable $path]} continue
+        set handle [open $path]
+        foreach line [split [read $handle] \n] {
+            if {[regexp {^(\w+) = (\S+)\s*$} $line -> name value]} {
+                if {![string is double -strict $value]} { fail "$path: $name is not a number: $value" }
+                dict set found $name $value
+            }
+        }
+        close $handle
+    }
+    return $found
+}
+
+# Values of one figure of one bench, by corner, from its sample runs (or its
+# nominal runs with samples 0). Temperature suffixes are dropped from the corner.
+proc collect {folders bench figure samples} {
+    set values [dict create]
+    foreach runs $folders {
+        foreach folder [glob -nocomplain -type d [file join $runs spec $bench *]] {
+            set name [file tail $folder]
+            if {![regexp {^(.+?)(?:_temp_[^_]+)?(_sample_\d+)?$} $name -> corner sample]} continue
+            if {$samples != ($sample ne "")} continue
+            set found [run_figures $folder]
+            if {![dict exists $found $figure]} { fail "$bench run $name printed no $figure" }
+            dict lappend values $corner [dict get $found $figure]
+        }
+    }
+    return $values
+}
+
+proc main {argv} {
     if {[llength $argv] < 2} { fail "usage: spread.tcl OUT.md RUNS ..." }
     set out [lindex $argv 0]
+    set folders [lrange $argv 1 end]
 
-    # SAMPLES BY CORNER
-    set folders {}
-    foreach runs [lrange $argv 1 end] {
-        set found [glob -nocomplain -type d [file join $runs spec monitor *_sample_*]]
-        if {$found eq ""} { fail "no mismatch sample under $runs" }
-        lappend folders {*}$found
-    }
-    array set trips {}
-    foreach folder [lsort -dictionary $folders] {
-        if {![regexp {^(.+?)(_temp_[^_]+)?_sample_(\d+)$} [file tail $folder] -> corner]} {
-            fail "unexpected run folder [file tail $folder]"
-        }
-        lappend trips($corner) [trip_of [file join $folder post.log]]
-    }
+    set trips [collect $folders monitor trip_v 1]
+    if {[dict size $trips] == 0} { fail "no monitor sample under $folders" }
+    set vrefs [collect $folders refstart vref_final_mv 1]
+    set ratios [collect $folders ratio ratio_k 1]
+    set raws [collect $folders offset raw_mv 1]
+    set residuals [collect $folders offset residual_mv 1]
+    set lsbs [collect $folders trim lsb_mv_1v4 0]
+    set supplies {tt 1.8 ss_cold 1.4 ff_hot 1.95}
 
-    # TABLE
+    # SPREAD
     set lines {"| Corner | Samples | Mean trip V | Sigma mV | 95% interval of sigma mV | Lowest V | Highest V |" "|---|---|---|---|---|---|---|"}
-    foreach corner [lsort [array names trips]] {
-        if {[llength $trips($corner)] < 2} { fail "$corner has fewer than two samples" }
-        lassign [summary $trips($corner)] count mean sigma low high
+    dict for {corner values} $trips {
+        lassign [summary $values] count mean sigma low high
         lappend lines [format "| %s | %d | %.4f | %.1f | %.1f to %.1f | %.4f | %.4f |" $corner $count $mean \
             [expr {1e3 * $sigma}] [expr {1e3 * $low}] [expr {1e3 * $high}] \
-            [tcl::mathfunc::min {*}$trips($corner)] [tcl::mathfunc::max {*}$trips($corner)]]
+            [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
     }
+
+    # CONTRIBUTORS AT VDD
+    # Each term is referred to VDD by the gain 1.62 V / VREF. The residual is
+    # the rms of its magnitudes, which holds the quantisation of the search.
+    lappend lines "" "| Corner | VREF mV | Offset scaling mV | Divider ratio mV | Residual mV | Quantisation mV | Root sum square mV | Trip sigma mV | Unexplained mV |" "|---|---|---|---|---|---|---|---|---|"
+    dict for {corner values} $trips {
+        foreach {name table} [list VREF $vrefs ratio $ratios offset $raws residual $residuals LSB $lsbs] {
+            if {![dict exists $table $corner]} { fail "no $name runs at $corner" }
+        }
+        if {![dict exists $supplies $corner]} { fail "no wake supply known for $corner" }
+        set trip_sigma [lindex [summary $values] 2]
+        lassign [summary [dict get $vrefs $corner]] - vref vref_sigma
+        set gain [expr {1.62 / (1e-3 * $vref)}]
+        set term_vref [expr {$vref_sigma * $gain}]
+        set scaling [expr {abs(1.0 - 1.62 / [dict get $supplies $corner])}]
+        set term_offset [expr {[lindex [summary [dict get $raws $corner]] 2] * $scaling * $gain}]
+        lassign [summary [dict get $ratios $corner]] - ratio ratio_sigma
+        set term_ratio [expr {1620.0 * $ratio_sigma / $ratio}]
+        set term_residual [expr {[rms [dict get $residuals $corner]] * $gain}]
+        set lsb [expr {[lindex [dict get $lsbs $corner] 0] * 1.62 / 1.4}]
+        set term_quantisation [expr {$lsb / sqrt(12.0) * $gain}]
+        set total [expr {sqrt($term_vref ** 2 + $term_offset ** 2 + $term_ratio ** 2 + $term_residual ** 2)}]
+        set measured [expr {1e3 * $trip_sigma}]
+        set unexplained [expr {sqrt(max(0.0, $measured ** 2 - $total ** 2))}]
+        lappend lines [format "| %s | %.1f | %.1f | %.1f | %.1f | %.1f | %.1f | %.1f | %.1f |" $corner \
+            $term_vref $term_offset $term_ratio $term_residual $term_quantisation $total $measured $unexplained]
+    }
+
     set handle [open $out w]
     puts $handle [join $lines \n]
     close $handle
     puts [join $lines \n]
 }
+
+if {![info exists spread_library]} { main $argv }
