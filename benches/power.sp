@@ -38,6 +38,7 @@ run
 meas tran t_ready when v(ready)=0.9 rise=1
 let t_start = t_ready + 1u
 * NORMAL-MODE WINDOW
+* Twenty cycles read 0.47% below a hundred (runs/power) and save half the run.
 let n_normal = 20
 let t_stop = t_ready + (n_normal + 1)*1u
 meas tran i_down avg i(vsupply) from=118u to=128u
