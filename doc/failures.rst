@@ -94,3 +94,30 @@ VREF dummy on a capacitor of its own
   The dummy beside the X-to-VREF switch had its far side on a 0.2 pF capacitor. That capacitor discharged during the wait, and at the first normal cycle it pulled VREF down by 6.6 mV, just as INN sampled it for the first decision loaded into FLAG. Both ends of the dummy are now on VREF.
   Run: a whole-circuit deck with the calibration logic; which deck, and the corner, were not recorded.
 
+
+Closing corners and mismatch
+----------------------------
+
+Reference settled in 125 µs at fs, 1.4 V and 0 °C
+  The native M3 stack of W = 7.5 carried 5.67 nA there with res and cap high, against 15 nA at ss_cold, and charged C_REF, C_X and C_H in 125.4 µs. N_WAIT had been sized from ss_cold, so the first decisions came while VREF was still 6.4 mV short. M3 is now W = 25 (18.3 nA there), which settles in 47.4 µs at that crossing and at most 19.1 µs at the three corners, and N_WAIT is 72 cycles, 1.5 times the slowest. The reference now draws 306 nA at tt against the 0.1 µA that the plan gave it, which the macro's current still carries. The crossing is kept as a row in signoff/crossings.toml.
+  Run: refstart at fs_1v4_cold_rchigh, tt, ss_cold and ff_hot (signoff sim, schematic), with M3 of W = 7.5, 17.5, 20, 22.5 and 25.
+
+Start-up counted cycles, not the reference
+  startup_us was READY − EN, so it read 84.8 µs at every corner while VREF could still be settling. The monitor now takes the later of READY and the first clock rise from which VREF stays within 0.5 mV of its settled value, and fails when VREF still moves by more than 0.25 mV over the last ten cycles before the 1.80 V hold.
+  Run: measurement tests of the monitor script (tests/monitor_test.tcl).
+
+VREF mismatch was the largest term of the trip spread
+  Over 30 mismatch samples of refstart at tt, VREF had a sigma of 0.97 mV with M1 of W = 100 and M2 of W = 500, or 10.8 mV at VDD. M1 and M2 now have twice the width at the same lengths and ratio, and the sigma is 0.68 mV (7.6 mV at VDD). VREF over the corners and temperatures of the reference sweep stays within 141.4 mV to 143.8 mV.
+  Run: refstart with 30 mismatch samples at tt (signoff sim, schematic), before and after, and ``make refsweep``.
+
+The divider ratio's mismatch was budgeted from the wrong figure
+  The plan took 2.8%/√(W·L) for a MIM unit, 1.42% for one 2 µm unit, and gave the ratio C_A/C_X a sigma of 0.45% (7.3 mV at VDD). The kit's model gives a unit 0.47%/√(W·L), and ten mismatch samples of the ratio bench at tt read a sigma of 0.045%, about 0.7 mV at VDD. Larger C_A and C_B units would buy almost nothing, so they are not enlarged.
+  Run: ratio with ten mismatch samples at tt (signoff sim, schematic), and the kit's sky130_fd_pr__cap_mim_m3_1 model.
+
+The power run set the length of CI
+  The power run took 1234 s, about 18 minutes in, with the synthesised logic at transistor level, and the whole CI took 39 to 41 minutes. Its normal-mode window is now 20 cycles instead of 100, which reads 0.47% lower, and power-down starts at 108 µs.
+  Run: power at tt with both windows (runs/power).
+
+Kit cells had no junctions
+  The clock gate, the buffers and the synthesised logic came from the kit's SPICE netlists, which carry no junction areas. They are now simulated from the kit's layouts, extracted, and the average current at tt rose from 1.51 µA to 1.98 µA and the power-down current from 12.1 nA to 20.3 nA.
+  Run: power at tt before and after (runs/power).
