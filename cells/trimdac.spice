@@ -270,8 +270,4 @@ XCSBN3 X BN sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCSBN4 X BN sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCSBN5 X BN sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 
-* WIRE LOADS
-CWBP BP VSS 5f
-CWBN BN VSS 5f
-CWS PH_STEP VSS 5f
 .ends trimdac

@@ -1,0 +1,463 @@
+drc off
+snap internal
+
+# HELPERS
+# Coordinates are in um on the 5 nm grid.
+proc fmt {value} { return [expr {round($value * 200.0)}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [fmt $x1] [fmt $y1] [fmt $x2] [fmt $y2]
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc via1 {x y} { square metal1 $x $y 0.32; square metal2 $x $y 0.32; square via1 $x $y 0.26 }
+proc via2 {x y} { square metal2 $x $y 0.4; square metal3 $x $y 0.4; square via2 $x $y 0.28 }
+proc via3 {x y} { square metal3 $x $y 0.4; square metal4 $x $y 0.4; square via3 $x $y 0.32 }
+proc via4 {x y} { square metal4 $x $y 1.4; square metal5 $x $y 1.6; square via4 $x $y 1.18 }
+
+proc pin {name layer x y} {
+    box values [fmt [expr {$x - 0.1}]] [fmt [expr {$y - 0.1}]] [fmt [expr {$x + 0.1}]] [fmt [expr {$y + 0.1}]]
+    label $name c $layer
+    port make
+}
+
+# Places a generated cell with its origin at (x, y).
+proc place {cell name x y} {
+    lassign [cellname list property $cell FIXED_BBOX] llx lly
+    set x0 [expr {round($x * 200.0) + $llx}]
+    set y0 [expr {round($y * 200.0) + $lly}]
+    box values $x0 $y0 $x0 $y0
+    getcell $cell
+    identify $name
+}
+
+set unit [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 2 l 2]
+proc device {type width} {
+    global devices
+    if {![info exists devices($type,$width)]} {
+        if {$type eq "p"} {
+            set devices($type,$width) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
+                w $width l 0.15 nf 1 topc 0 botc 1 viagt 100]
+        } else {
+            set devices($type,$width) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
+                w $width l 0.15 nf 1 topc 1 botc 0 viagb 100]
+        }
+    }
+    return $devices($type,$width)
+}
+
+load trimdac -silent
+
+# ARRAY PLAN
+# Active grid of 13 rows by 12 columns inside a ring of dummy units. Columns
+# run P N N P P N N P ..., so each array is symmetric about the centre, and
+# N column c carries the plan of P column c^1 beside it. The series units sit
+# in the middle three rows of the four centre columns. The half unit and the
+# odd load unit of each array form one point-symmetric pair next to that
+# block. The other P units are taken in point-symmetric pairs nearest the
+# centre first: bit 0, bit 1, load, bit 2, bit 3, bit 4, and spare units (both
+# plates on VSS) at the corners.
+set rows 13
+set cols 12
+set pitchx 5.2 ;# capm to unrelated metal3 is 1.34 um
+set pitchy 4.4
+set ax0 4.0
+set ay0 33.6
+
+proc origin {col row} {
+    global ax0 ay0 pitchx pitchy
+    return [list [expr {$ax0 + ($col + 1) * $pitchx}] [expr {$ay0 + ($row + 1) * $pitchy}]]
+}
+proc side {col} { return [expr {($col % 4 == 0 || $col % 4 == 3) ? "P" : "N"}] }
+
+foreach row {5 6 7} { foreach col {4 7} { set plan($row,$col) series } }
+set plan(4,4) half
+set plan(8,7) load
+set pairs {}
+for {set row 0} {$row < $rows} {incr row} {
+    for {set col 0} {$col < $cols} {incr col} {
+        if {[side $col] ne "P" || [info exists plan($row,$col)]} continue
+        if {[info exists seen($row,$col)]} continue
+        set mirror "[expr {$rows - 1 - $row}],[expr {$cols - 1 - $col}]"
+        set seen($mirror) 1
+        set distance [expr {hypot(($col - 5.5) * $pitchx, ($row - 6) * $pitchy)}]
+        lappend pairs [list $distance $row $col $mirror]
+    }
+}
+set pairs [lsort -real -index 0 [lsort -integer -index 1 [lsort -integer -index 2 $pairs]]]
+set order {}
+foreach {group count} {bit0 1 bit1 2 load 2 bit2 4 bit3 8 bit4 16 spare 2} {
+    for {set index 0} {$index < $count} {incr index} { lappend order $group }
+}
+if {[llength $order] != [llength $pairs]} { error "plan: [llength $pairs] pairs for [llength $order] groups" }
+foreach pair $pairs group $order {
+    lassign $pair distance row col mirror
+    set plan($row,$col) $group
+    set plan($mirror) $group
+}
+for {set row 0} {$row < $rows} {incr row} {
+    for {set col 0} {$col < $cols} {incr col} {
+        if {[side $col] eq "N"} { set plan($row,$col) $plan($row,[expr {$col ^ 1}]) }
+    }
+}
+
+# Plate nets of a unit: top and bottom.
+proc nets {row col} {
+    global plan
+    set group $plan($row,$col)
+    if {[side $col] eq "P"} {
+        set bridge BP; set bit plus; set half halfplus
+    } else {
+        set bridge BN; set bit minus; set half halfminus
+    }
+    switch -glob $group {
+        bit*   { return [list $bridge $bit[string index $group 3]] }
+        half   { return [list $bridge $half] }
+        load   { return [list $bridge VSS] }
+        series { return [list X $bridge] }
+        spare  { return [list VSS VSS] }
+    }
+}
+
+# PLATE BUSES
+# Metal3 buses under the array, one per bottom-plate net, each as long as
+# its connections need.
+proc reach {net x} {
+    global span
+    if {![info exists span($net)]} { set span($net) [list $x $x]; return }
+    lassign $span($net) low high
+    set span($net) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+}
+set buses {VSS BP BN plus0 plus1 plus2 plus3 plus4 halfplus minus0 minus1 minus2 minus3 minus4 halfminus}
+set index 0
+foreach net $buses {
+    set busy($net) [expr {$ay0 - 2.6 - $index * 0.9}]
+    incr index
+}
+
+# UNITS
+for {set row -1} {$row <= $rows} {incr row} {
+    for {set col -1} {$col <= $cols} {incr col} {
+        lassign [origin $col $row] x y
+        set ring [expr {$row < 0 || $row == $rows || $col < 0 || $col == $cols}]
+        if {$ring} {
+            place $unit CD_[expr {$row + 1}]_[expr {$col + 1}] $x $y
+        } else {
+            place $unit C_${row}_$col $x $y
+        }
+        if {$ring || [lindex [nets $row $col] 0] eq "VSS"} {
+            # dummy: top plate strapped to the bottom-plate contact
+            rect metal4 [expr {$x + 0.0}] [expr {$y - 0.4}] [expr {$x + 1.5}] [expr {$y + 0.4}]
+        }
+    }
+}
+
+# DUMMY RING
+for {set col -1} {$col < $cols} {incr col} {
+    foreach row [list -1 $rows] {
+        lassign [origin $col $row] x y
+        rect metal3 [expr {$x + 1.9}] [expr {$y - 1.2}] [expr {$x + $pitchx - 1.9}] [expr {$y + 1.2}]
+    }
+}
+for {set row -1} {$row < $rows} {incr row} {
+    foreach col [list -1 $cols] {
+        lassign [origin $col $row] x y
+        rect metal3 [expr {$x - 1.93}] [expr {$y + 1.15}] [expr {$x + 1.93}] [expr {$y + $pitchy - 1.15}]
+    }
+}
+foreach col [list -1 $cols] {
+    lassign [origin $col -1] x y
+    rect metal3 [expr {$x - 1.93}] [expr {$busy(VSS) - 0.2}] [expr {$x + 1.93}] [expr {$y - 1.15}]
+    reach VSS $x
+}
+
+# BOTTOM PLATES
+# Each unit has a metal3 strip under its plate with a via2 down to the metal2
+# track of its net. The tracks of a column run under it to the plate buses.
+for {set col 0} {$col < $cols} {incr col} {
+    # The BP or BN track of the series units goes at the edge with the VSS
+    # track beside it, so that no bit track runs next to a bridge node.
+    set tracks {}
+    for {set row 0} {$row < $rows} {incr row} {
+        set net [lindex [nets $row $col] 1]
+        if {[lsearch -exact $tracks $net] < 0} { lappend tracks $net }
+    }
+    set tracks [lsort -command {apply {{a b} {
+        set rank {BP 0 BN 0 VSS 1}
+        set ra [expr {[dict exists $rank $a] ? [dict get $rank $a] : 2}]
+        set rb [expr {[dict exists $rank $b] ? [dict get $rank $b] : 2}]
+        return [expr {$ra - $rb}]
+    }}} $tracks]
+    if {[llength $tracks] > 8} { error "column $col needs [llength $tracks] tracks" }
+    foreach net $tracks { set top($net) 0 }
+    for {set row 0} {$row < $rows} {incr row} {
+        lassign [origin $col $row] x y
+        set net [lindex [nets $row $col] 1]
+        set track [expr {$x - 1.6 + 0.48 * [lsearch -exact $tracks $net]}]
+        rect metal3 [expr {$x - 1.93}] [expr {$y - 1.8}] [expr {$x + 1.93}] [expr {$y - 1.15}]
+        square via2 $track [expr {$y - 1.5}] 0.28
+        set top($net) [expr {$y - 1.3}]
+    }
+    foreach net $tracks {
+        set track [expr {[lindex [origin $col 0] 0] - 1.6 + 0.48 * [lsearch -exact $tracks $net]}]
+        rect metal2 [expr {$track - 0.14}] [expr {$busy($net) - 0.2}] [expr {$track + 0.14}] $top($net)
+        via2 $track $busy($net)
+        reach $net $track
+    }
+}
+
+# TOP PLATES
+# A metal5 strap over each column: P straps rise to the BP bus over the top
+# dummy row, N straps fall to the BN bus under the bottom one.
+set ytop [lindex [origin 0 $rows] 1]
+set ybottom [lindex [origin 0 -1] 1]
+set bpbus [list [expr {$ytop - 0.4}] [expr {$ytop + 1.2}]]
+set bnbus [list [expr {$ybottom - 1.2}] [expr {$ybottom + 0.4}]]
+for {set col 0} {$col < $cols} {incr col} {
+    set x [expr {[lindex [origin $col 0] 0] - 0.73}]
+    set low [expr {[lindex [origin $col 0] 1] - 2.31}]
+    set high [expr {[lindex [origin $col [expr {$rows - 1}]] 1] + 2.31}]
+    if {[side $col] eq "P"} {
+        rect metal5 [expr {$x - 0.8}] $low [expr {$x + 0.8}] [lindex $bpbus 1]
+    } else {
+        rect metal5 [expr {$x - 0.8}] [lindex $bnbus 0] [expr {$x + 0.8}] $high
+    }
+    # The via4 sits on a metal4 tab off the plate, because it may not overlap
+    # the unit's own via3 cuts. Tabs point away from the gap that carries X.
+    for {set row 0} {$row < $rows} {incr row} {
+        if {[lindex [nets $row $col] 0] ni {BP BN}} continue
+        set y [lindex [origin $col $row] 1]
+        set direction [expr {$row < 6 ? -1 : 1}]
+        set near [expr {$y + $direction * 0.7}]
+        set far [expr {$y + $direction * 2.2}]
+        rect metal4 [expr {$x - 0.6}] [expr {min($near, $far)}] [expr {$x + 0.6}] [expr {max($near, $far)}]
+        square via4 $x [expr {$y + $direction * 1.6}] 1.18
+    }
+}
+set xleft [expr {[lindex [origin 0 0] 0] - 1.53}]
+set xright [expr {[lindex [origin $cols 0] 0] + 3.2}]
+rect metal5 $xleft [lindex $bpbus 0] [expr {$xright + 0.8}] [lindex $bpbus 1]
+rect metal5 $xleft [lindex $bnbus 0] [expr {[lindex [origin [expr {$cols - 1}] 0] 0] + 0.07}] [lindex $bnbus 1]
+
+# BP goes down outside the ring to its metal3 bus, BN from the middle of its
+# metal5 bus.
+rect metal5 [expr {$xright - 0.8}] $busy(BP) [expr {$xright + 0.8}] [lindex $bpbus 1]
+set xbn [expr {[lindex [origin 5 0] 0] + $pitchx / 2.0 - 0.73}]
+rect metal5 [expr {$xbn - 0.8}] [expr {$busy(BN) - 1.8}] [expr {$xbn + 0.8}] [lindex $bnbus 1]
+foreach {net x direction} [list BP $xright 1 BN $xbn -1] {
+    via3 $x $busy($net)
+    set far [expr {$busy($net) + $direction * 1.6}]
+    rect metal4 [expr {$x - 0.8}] [expr {min($busy($net), $far) - 0.3}] [expr {$x + 0.8}] [expr {max($busy($net), $far) + 0.3}]
+    square via4 $x [expr {$busy($net) + $direction * 1.0}] 1.18
+    reach $net $x
+}
+
+# X
+# Series units joined in metal4 and taken out to the left between rows 5 and 6.
+set xy [expr {[lindex [origin 0 5] 1] + $pitchy / 2.0}]
+foreach col {4 5 6 7} {
+    lassign [origin $col 5] x y5
+    set y7 [lindex [origin $col 7] 1]
+    rect metal4 [expr {$x - 1.2}] $y5 [expr {$x - 0.26}] $y7
+}
+rect metal4 0.4 [expr {$xy - 0.25}] [expr {[lindex [origin 7 5] 0] - 0.26}] [expr {$xy + 0.25}]
+pin X metal4 0.6 $xy
+
+# DRIVER ROW
+# PMOS row over NMOS row, one gate input per column. An input goes down from
+# the gap between the rows to its metal3 bus under the row, and an output
+# rises in metal4 to its plate bus.
+set yn 12.5
+set yp [expr {$yn + 3.6}]
+set ymid [expr {$yn + 1.76}]
+set inputs {PH_STEP TRIM5 TRIM5B TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF PH_RST PH_RSTB PH_STEPB}
+set index 0
+foreach net $inputs {
+    set busy($net) [expr {$yn - 2.2 - $index * 0.9}]
+    incr index
+}
+set pitchd 2.4
+set xvss 0.8
+set reserved [list $xvss $xright $xbn]
+
+proc pmos {name x width} {
+    global yp ymid
+    place [device p $width] $name $x $yp
+    set gate [expr {$width > 0.5 ? -0.56 : -0.35}]
+    rect metal1 [expr {$x - 0.335}] $yp [expr {$x - 0.105}] [expr {$yp + 0.8}]
+    rect metal1 [expr {$x - 0.115}] [expr {$ymid - 0.16}] [expr {$x + 0.115}] [expr {$yp + $gate}]
+}
+proc nmos {name x width {source VSS}} {
+    global yn ymid
+    place [device n $width] $name $x $yn
+    set gate [expr {$width > 0.5 ? 0.54 : 0.33}]
+    if {$source eq "VSS"} {
+        rect metal1 [expr {$x - 0.335}] [expr {$yn - 0.8}] [expr {$x - 0.105}] [expr {$yn - 0.1}]
+    }
+    rect metal1 [expr {$x - 0.115}] [expr {$yn + $gate}] [expr {$x + 0.115}] [expr {$ymid + 0.16}]
+}
+proc input {x net} {
+    global ymid busy
+    rect metal1 [expr {$x - 0.61}] [expr {$ymid - 0.16}] [expr {$x + 0.115}] [expr {$ymid + 0.16}]
+    via1 [expr {$x - 0.45}] $ymid
+    if {$net ne ""} {
+        rect metal2 [expr {$x - 0.59}] [expr {$busy($net) - 0.2}] [expr {$x - 0.31}] $ymid
+        via2 [expr {$x - 0.45}] $busy($net)
+    }
+}
+# Output node: the PMOS drains and the NMOS drain at x joined in metal2
+proc output {x pdrains ndrain} {
+    global yp yn
+    foreach drain $pdrains { via1 [expr {$drain + 0.22}] [expr {$yp + 0.18}] }
+    set left [expr {[lindex [concat $pdrains $x] 0] + 0.06}]
+    rect metal2 $left [expr {$yp + 0.04}] [expr {$x + 0.96}] [expr {$yp + 0.32}]
+    if {$ndrain} {
+        via1 [expr {$x + 0.22}] [expr {$yn - 0.155}]
+        rect metal2 [expr {$x + 0.06}] [expr {$yn - 0.295}] [expr {$x + 0.94}] [expr {$yn - 0.015}]
+        rect metal2 [expr {$x + 0.66}] [expr {$yn - 0.295}] [expr {$x + 0.94}] [expr {$yp + 0.32}]
+    }
+}
+proc riser {x net} {
+    global yp busy
+    set x [expr {$x + 0.8}]
+    via2 $x [expr {$yp + 0.18}]
+    rect metal3 [expr {$x - 0.2}] [expr {$yp - 0.02}] [expr {$x + 0.2}] [expr {$yp + 1.0}]
+    via3 $x [expr {$yp + 0.8}]
+    rect metal4 [expr {$x - 0.2}] [expr {$yp + 0.6}] [expr {$x + 0.2}] [expr {$busy($net) + 0.2}]
+    via3 $x $busy($net)
+    reach $net $x
+}
+proc link {from to} {
+    global ymid
+    rect metal2 [expr {$from + 0.66}] [expr {$ymid - 0.14}] [expr {$to - 0.29}] [expr {$ymid + 0.14}]
+}
+
+# NAND3 with PH_STEP at the output, mid at the middle and low at VSS. Its
+# columns are low, mid, PH_STEP from left to right.
+proc nand3 {name x low mid nwidth {net ""}} {
+    global pitchd yn
+    set columns [list $x [expr {$x + $pitchd}] [expr {$x + 2 * $pitchd}]]
+    foreach column $columns gate [list $low $mid PH_STEP] suffix {c b a} {
+        pmos XMP$name$suffix $column 0.42
+        nmos XMN$name$suffix $column $nwidth [expr {$suffix eq "c" ? "VSS" : ""}]
+        input $column $gate
+    }
+    lassign $columns xc xb xa
+    rect metal1 [expr {$xc + 0.105}] [expr {$yn - 0.3}] [expr {$xb - 0.105}] $yn
+    rect metal1 [expr {$xb + 0.105}] [expr {$yn - 0.3}] [expr {$xa - 0.105}] $yn
+    output $xa $columns 1
+    if {$net ne ""} { riser $xa $net }
+    return $xa
+}
+proc inverter {name x pwidth {gate ""}} {
+    pmos XMP$name $x $pwidth
+    nmos XMN$name $x 0.42
+    input $x $gate
+    output $x [list $x] 1
+}
+
+# Column slots, skipping any group whose outputs would meet a reserved riser.
+set slot 2.4
+proc claim {count risers} {
+    global slot pitchd reserved
+    for {set tries 0} {$tries < 20} {incr tries} {
+        set clear 1
+        foreach offset $risers {
+            set x [expr {$slot + $offset * $pitchd + 0.8}]
+            foreach spot $reserved { if {abs($x - $spot) < 1.8} { set clear 0 } }
+        }
+        if {$clear} break
+        set slot [expr {$slot + $pitchd}]
+    }
+    set x $slot
+    set slot [expr {$slot + $count * $pitchd}]
+    return $x
+}
+
+# Bridge reset, placed mid-row to keep the BP and BN buses short.
+proc bridge_reset {} {
+    global pitchd yp yn ymid
+    set x [claim 1 {0}]
+    place [device p 0.42] XMPRN $x $yp
+    rect metal1 [expr {$x - 0.335}] $yp [expr {$x - 0.105}] [expr {$yp + 0.8}]
+    rect metal1 [expr {$x - 0.115}] [expr {$ymid - 0.16}] [expr {$x + 0.115}] [expr {$yp - 0.35}]
+    input $x PH_RSTB
+    output $x [list $x] 0
+    riser $x BN
+    set x [claim 1 {0}]
+    nmos XMNRP $x 0.42
+    input $x PH_RST
+    via1 [expr {$x + 0.22}] [expr {$yn - 0.155}]
+    rect metal2 [expr {$x + 0.06}] [expr {$yn - 0.295}] [expr {$x + 0.94}] [expr {$yn - 0.015}]
+    rect metal2 [expr {$x + 0.66}] [expr {$yn - 0.295}] [expr {$x + 0.94}] [expr {$yp + 0.32}]
+    riser $x BP
+}
+
+for {set bit 0} {$bit < 5} {incr bit} {
+    if {$bit == 4} bridge_reset
+    set x [claim 4 {3}]
+    set xa [nand3 P$bit $x TRIM$bit TRIM5 0.42]
+    set xi [expr {$xa + $pitchd}]
+    inverter P${bit}o $xi [expr {$bit >= 3 ? 0.84 : 0.42}]
+    link $xa $xi
+    riser $xi plus$bit
+}
+for {set bit 0} {$bit < 5} {incr bit} {
+    set x [claim 3 {2}]
+    nand3 N$bit $x TRIM$bit TRIM5B [expr {$bit >= 3 ? 0.84 : 0.42}] minus$bit
+}
+set x [claim 3 {2}]
+nand3 HN $x TRIM5 HALF 0.42 halfminus
+set x [claim 4 {3}]
+set xa [nand3 HP $x TRIM5B HALF 0.42]
+set xi [expr {$xa + $pitchd}]
+inverter Ho $xi 0.42
+link $xa $xi
+riser $xi halfplus
+
+# sign
+set x [claim 1 {}]
+inverter 0 $x 0.42 TRIM5
+rect metal2 [expr {$x + 0.66}] [expr {$busy(TRIM5B) - 0.2}] [expr {$x + 0.94}] $yn
+via2 [expr {$x + 0.8}] $busy(TRIM5B)
+
+set xend [expr {$slot - $pitchd + 1.3}]
+
+# RAILS AND WELL
+rect nwell 1.1 [expr {$yp - 1.34}] $xend [expr {$yp + 1.34}]
+rect metal1 1.1 [expr {$yp + 0.75}] $xend [expr {$yp + 1.19}]
+rect metal1 [expr {$xvss - 0.3}] [expr {$yn - 1.165}] $xend [expr {$yn - 0.725}]
+pin VDD metal1 1.6 [expr {$yp + 0.97}]
+pin VSS metal1 [expr {$xvss + 0.6}] [expr {$yn - 0.945}]
+
+# VSS rail up to the VSS plate bus
+via1 $xvss [expr {$yn - 0.945}]
+rect metal2 [expr {$xvss - 0.2}] [expr {$yn - 1.1}] [expr {$xvss + 0.2}] [expr {$yn + 0.1}]
+via2 $xvss [expr {$yn - 0.1}]
+rect metal3 [expr {$xvss - 0.2}] [expr {$yn - 0.3}] [expr {$xvss + 0.2}] [expr {$yn + 0.8}]
+via3 $xvss [expr {$yn + 0.6}]
+rect metal4 [expr {$xvss - 0.2}] [expr {$yn + 0.4}] [expr {$xvss + 0.2}] [expr {$busy(VSS) + 0.2}]
+via3 $xvss $busy(VSS)
+reach VSS $xvss
+
+# BUS BARS
+set xmax [expr {max($xend, $xright + 0.8)}]
+foreach net $buses {
+    lassign $span($net) low high
+    rect metal3 [expr {$low - 0.3}] [expr {$busy($net) - 0.2}] [expr {$high + 0.3}] [expr {$busy($net) + 0.2}]
+}
+foreach net $inputs {
+    rect metal3 0.3 [expr {$busy($net) - 0.2}] $xmax [expr {$busy($net) + 0.2}]
+}
+foreach net {TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF PH_STEP PH_STEPB PH_RST PH_RSTB} {
+    pin $net metal3 0.5 $busy($net)
+}
+
+# OUTPUT
+gds write build/gds/trimdac.gds
+quit -noprompt
