@@ -66,12 +66,12 @@ set rows 13
 set cols 12
 set pitchx 5.2 ;# capm to unrelated metal3 is 1.34 um
 set pitchy 4.4
-set ax0 4.0
-set ay0 33.6
+set array_x 4.0
+set array_y 33.6
 
 proc origin {col row} {
-    global ax0 ay0 pitchx pitchy
-    return [list [expr {$ax0 + ($col + 1) * $pitchx}] [expr {$ay0 + ($row + 1) * $pitchy}]]
+    global array_x array_y pitchx pitchy
+    return [list [expr {$array_x + ($col + 1) * $pitchx}] [expr {$array_y + ($row + 1) * $pitchy}]]
 }
 proc side {col} { return [expr {($col % 4 == 0 || $col % 4 == 3) ? "P" : "N"}] }
 
@@ -136,7 +136,7 @@ proc reach {net x} {
 set buses {VSS BP BN plus0 plus1 plus2 plus3 plus4 halfplus minus0 minus1 minus2 minus3 minus4 halfminus}
 set index 0
 foreach net $buses {
-    set busy($net) [expr {$ay0 - 2.6 - $index * 0.9}]
+    set level($net) [expr {$array_y - 2.6 - $index * 0.9}]
     incr index
 }
 
@@ -151,7 +151,7 @@ for {set row -1} {$row <= $rows} {incr row} {
             place $unit C_${row}_$col $x $y
         }
         if {$ring || [lindex [nets $row $col] 0] eq "VSS"} {
-            # dummy: top plate strapped to the bottom-plate contact
+            # dummy, top plate tied to its bottom-plate contact
             rect metal4 [expr {$x + 0.0}] [expr {$y - 0.4}] [expr {$x + 1.5}] [expr {$y + 0.4}]
         }
     }
@@ -172,7 +172,7 @@ for {set row -1} {$row < $rows} {incr row} {
 }
 foreach col [list -1 $cols] {
     lassign [origin $col -1] x y
-    rect metal3 [expr {$x - 1.93}] [expr {$busy(VSS) - 0.2}] [expr {$x + 1.93}] [expr {$y - 1.15}]
+    rect metal3 [expr {$x - 1.93}] [expr {$level(VSS) - 0.2}] [expr {$x + 1.93}] [expr {$y - 1.15}]
     reach VSS $x
 }
 
@@ -205,8 +205,8 @@ for {set col 0} {$col < $cols} {incr col} {
     }
     foreach net $tracks {
         set track [expr {[lindex [origin $col 0] 0] - 1.6 + 0.48 * [lsearch -exact $tracks $net]}]
-        rect metal2 [expr {$track - 0.14}] [expr {$busy($net) - 0.2}] [expr {$track + 0.14}] $top($net)
-        via2 $track $busy($net)
+        rect metal2 [expr {$track - 0.14}] [expr {$level($net) - 0.2}] [expr {$track + 0.14}] $top($net)
+        via2 $track $level($net)
         reach $net $track
     }
 }
@@ -239,117 +239,117 @@ for {set col 0} {$col < $cols} {incr col} {
         square via4 $x [expr {$y + $direction * 1.6}] 1.18
     }
 }
-set xleft [expr {[lindex [origin 0 0] 0] - 1.53}]
-set xright [expr {[lindex [origin $cols 0] 0] + 3.2}]
-rect metal5 $xleft [lindex $bpbus 0] [expr {$xright + 0.8}] [lindex $bpbus 1]
-rect metal5 $xleft [lindex $bnbus 0] [expr {[lindex [origin [expr {$cols - 1}] 0] 0] + 0.07}] [lindex $bnbus 1]
+set strap_left [expr {[lindex [origin 0 0] 0] - 1.53}]
+set bp_x [expr {[lindex [origin $cols 0] 0] + 3.2}]
+rect metal5 $strap_left [lindex $bpbus 0] [expr {$bp_x + 0.8}] [lindex $bpbus 1]
+rect metal5 $strap_left [lindex $bnbus 0] [expr {[lindex [origin [expr {$cols - 1}] 0] 0] + 0.07}] [lindex $bnbus 1]
 
 # BP goes down outside the ring to its metal3 bus, BN from the middle of its
 # metal5 bus.
-rect metal5 [expr {$xright - 0.8}] $busy(BP) [expr {$xright + 0.8}] [lindex $bpbus 1]
-set xbn [expr {[lindex [origin 5 0] 0] + $pitchx / 2.0 - 0.73}]
-rect metal5 [expr {$xbn - 0.8}] [expr {$busy(BN) - 1.8}] [expr {$xbn + 0.8}] [lindex $bnbus 1]
-foreach {net x direction} [list BP $xright 1 BN $xbn -1] {
-    via3 $x $busy($net)
-    set far [expr {$busy($net) + $direction * 1.6}]
-    rect metal4 [expr {$x - 0.8}] [expr {min($busy($net), $far) - 0.3}] [expr {$x + 0.8}] [expr {max($busy($net), $far) + 0.3}]
-    square via4 $x [expr {$busy($net) + $direction * 1.0}] 1.18
+rect metal5 [expr {$bp_x - 0.8}] $level(BP) [expr {$bp_x + 0.8}] [lindex $bpbus 1]
+set bn_x [expr {[lindex [origin 5 0] 0] + $pitchx / 2.0 - 0.73}]
+rect metal5 [expr {$bn_x - 0.8}] [expr {$level(BN) - 1.8}] [expr {$bn_x + 0.8}] [lindex $bnbus 1]
+foreach {net x direction} [list BP $bp_x 1 BN $bn_x -1] {
+    via3 $x $level($net)
+    set far [expr {$level($net) + $direction * 1.6}]
+    rect metal4 [expr {$x - 0.8}] [expr {min($level($net), $far) - 0.3}] [expr {$x + 0.8}] [expr {max($level($net), $far) + 0.3}]
+    square via4 $x [expr {$level($net) + $direction * 1.0}] 1.18
     reach $net $x
 }
 
 # X
 # Series units joined in metal4 and taken out to the left between rows 5 and 6.
-set xy [expr {[lindex [origin 0 5] 1] + $pitchy / 2.0}]
+set x_route_y [expr {[lindex [origin 0 5] 1] + $pitchy / 2.0}]
 foreach col {4 5 6 7} {
     lassign [origin $col 5] x y5
     set y7 [lindex [origin $col 7] 1]
     rect metal4 [expr {$x - 1.2}] $y5 [expr {$x - 0.26}] $y7
 }
-rect metal4 0.4 [expr {$xy - 0.25}] [expr {[lindex [origin 7 5] 0] - 0.26}] [expr {$xy + 0.25}]
-pin X metal4 0.6 $xy
+rect metal4 0.4 [expr {$x_route_y - 0.25}] [expr {[lindex [origin 7 5] 0] - 0.26}] [expr {$x_route_y + 0.25}]
+pin X metal4 0.6 $x_route_y
 
 # DRIVER ROW
 # PMOS row over NMOS row, one gate input per column. An input goes down from
 # the gap between the rows to its metal3 bus under the row, and an output
 # rises in metal4 to its plate bus.
-set yn 12.5
-set yp [expr {$yn + 3.6}]
-set ymid [expr {$yn + 1.76}]
+set nmos_y 12.5
+set pmos_y [expr {$nmos_y + 3.6}]
+set gate_y [expr {$nmos_y + 1.76}]
 set inputs {PH_STEP TRIM5 TRIM5B TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF PH_RST PH_RSTB PH_STEPB}
 set index 0
 foreach net $inputs {
-    set busy($net) [expr {$yn - 2.2 - $index * 0.9}]
+    set level($net) [expr {$nmos_y - 2.2 - $index * 0.9}]
     incr index
 }
-set pitchd 2.4
-set xvss 0.8
-set reserved [list $xvss $xright $xbn]
+set driver_pitch 2.4
+set vss_x 0.8
+set reserved [list $vss_x $bp_x $bn_x]
 
 proc pmos {name x width} {
-    global yp ymid
-    place [device p $width] $name $x $yp
+    global pmos_y gate_y
+    place [device p $width] $name $x $pmos_y
     set gate [expr {$width > 0.5 ? -0.56 : -0.35}]
-    rect metal1 [expr {$x - 0.335}] $yp [expr {$x - 0.105}] [expr {$yp + 0.8}]
-    rect metal1 [expr {$x - 0.115}] [expr {$ymid - 0.16}] [expr {$x + 0.115}] [expr {$yp + $gate}]
+    rect metal1 [expr {$x - 0.335}] $pmos_y [expr {$x - 0.105}] [expr {$pmos_y + 0.8}]
+    rect metal1 [expr {$x - 0.115}] [expr {$gate_y - 0.16}] [expr {$x + 0.115}] [expr {$pmos_y + $gate}]
 }
 proc nmos {name x width {source VSS}} {
-    global yn ymid
-    place [device n $width] $name $x $yn
+    global nmos_y gate_y
+    place [device n $width] $name $x $nmos_y
     set gate [expr {$width > 0.5 ? 0.54 : 0.33}]
     if {$source eq "VSS"} {
-        rect metal1 [expr {$x - 0.335}] [expr {$yn - 0.8}] [expr {$x - 0.105}] [expr {$yn - 0.1}]
+        rect metal1 [expr {$x - 0.335}] [expr {$nmos_y - 0.8}] [expr {$x - 0.105}] [expr {$nmos_y - 0.1}]
     }
-    rect metal1 [expr {$x - 0.115}] [expr {$yn + $gate}] [expr {$x + 0.115}] [expr {$ymid + 0.16}]
+    rect metal1 [expr {$x - 0.115}] [expr {$nmos_y + $gate}] [expr {$x + 0.115}] [expr {$gate_y + 0.16}]
 }
 proc input {x net} {
-    global ymid busy
-    rect metal1 [expr {$x - 0.61}] [expr {$ymid - 0.16}] [expr {$x + 0.115}] [expr {$ymid + 0.16}]
-    via1 [expr {$x - 0.45}] $ymid
+    global gate_y level
+    rect metal1 [expr {$x - 0.61}] [expr {$gate_y - 0.16}] [expr {$x + 0.115}] [expr {$gate_y + 0.16}]
+    via1 [expr {$x - 0.45}] $gate_y
     if {$net ne ""} {
-        rect metal2 [expr {$x - 0.59}] [expr {$busy($net) - 0.2}] [expr {$x - 0.31}] $ymid
-        via2 [expr {$x - 0.45}] $busy($net)
+        rect metal2 [expr {$x - 0.59}] [expr {$level($net) - 0.2}] [expr {$x - 0.31}] $gate_y
+        via2 [expr {$x - 0.45}] $level($net)
     }
 }
 # Output node: the PMOS drains and the NMOS drain at x joined in metal2
 proc output {x pdrains ndrain} {
-    global yp yn
-    foreach drain $pdrains { via1 [expr {$drain + 0.22}] [expr {$yp + 0.18}] }
+    global pmos_y nmos_y
+    foreach drain $pdrains { via1 [expr {$drain + 0.22}] [expr {$pmos_y + 0.18}] }
     set left [expr {[lindex [concat $pdrains $x] 0] + 0.06}]
-    rect metal2 $left [expr {$yp + 0.04}] [expr {$x + 0.96}] [expr {$yp + 0.32}]
+    rect metal2 $left [expr {$pmos_y + 0.04}] [expr {$x + 0.96}] [expr {$pmos_y + 0.32}]
     if {$ndrain} {
-        via1 [expr {$x + 0.22}] [expr {$yn - 0.155}]
-        rect metal2 [expr {$x + 0.06}] [expr {$yn - 0.295}] [expr {$x + 0.94}] [expr {$yn - 0.015}]
-        rect metal2 [expr {$x + 0.66}] [expr {$yn - 0.295}] [expr {$x + 0.94}] [expr {$yp + 0.32}]
+        via1 [expr {$x + 0.22}] [expr {$nmos_y - 0.155}]
+        rect metal2 [expr {$x + 0.06}] [expr {$nmos_y - 0.295}] [expr {$x + 0.94}] [expr {$nmos_y - 0.015}]
+        rect metal2 [expr {$x + 0.66}] [expr {$nmos_y - 0.295}] [expr {$x + 0.94}] [expr {$pmos_y + 0.32}]
     }
 }
 proc riser {x net} {
-    global yp busy
+    global pmos_y level
     set x [expr {$x + 0.8}]
-    via2 $x [expr {$yp + 0.18}]
-    rect metal3 [expr {$x - 0.2}] [expr {$yp - 0.02}] [expr {$x + 0.2}] [expr {$yp + 1.0}]
-    via3 $x [expr {$yp + 0.8}]
-    rect metal4 [expr {$x - 0.2}] [expr {$yp + 0.6}] [expr {$x + 0.2}] [expr {$busy($net) + 0.2}]
-    via3 $x $busy($net)
+    via2 $x [expr {$pmos_y + 0.18}]
+    rect metal3 [expr {$x - 0.2}] [expr {$pmos_y - 0.02}] [expr {$x + 0.2}] [expr {$pmos_y + 1.0}]
+    via3 $x [expr {$pmos_y + 0.8}]
+    rect metal4 [expr {$x - 0.2}] [expr {$pmos_y + 0.6}] [expr {$x + 0.2}] [expr {$level($net) + 0.2}]
+    via3 $x $level($net)
     reach $net $x
 }
 proc link {from to} {
-    global ymid
-    rect metal2 [expr {$from + 0.66}] [expr {$ymid - 0.14}] [expr {$to - 0.29}] [expr {$ymid + 0.14}]
+    global gate_y
+    rect metal2 [expr {$from + 0.66}] [expr {$gate_y - 0.14}] [expr {$to - 0.29}] [expr {$gate_y + 0.14}]
 }
 
 # NAND3 with PH_STEP at the output, mid at the middle and low at VSS. Its
 # columns are low, mid, PH_STEP from left to right.
 proc nand3 {name x low mid nwidth {net ""}} {
-    global pitchd yn
-    set columns [list $x [expr {$x + $pitchd}] [expr {$x + 2 * $pitchd}]]
+    global driver_pitch nmos_y
+    set columns [list $x [expr {$x + $driver_pitch}] [expr {$x + 2 * $driver_pitch}]]
     foreach column $columns gate [list $low $mid PH_STEP] suffix {c b a} {
         pmos XMP$name$suffix $column 0.42
         nmos XMN$name$suffix $column $nwidth [expr {$suffix eq "c" ? "VSS" : ""}]
         input $column $gate
     }
     lassign $columns xc xb xa
-    rect metal1 [expr {$xc + 0.105}] [expr {$yn - 0.3}] [expr {$xb - 0.105}] $yn
-    rect metal1 [expr {$xb + 0.105}] [expr {$yn - 0.3}] [expr {$xa - 0.105}] $yn
+    rect metal1 [expr {$xc + 0.105}] [expr {$nmos_y - 0.3}] [expr {$xb - 0.105}] $nmos_y
+    rect metal1 [expr {$xb + 0.105}] [expr {$nmos_y - 0.3}] [expr {$xa - 0.105}] $nmos_y
     output $xa $columns 1
     if {$net ne ""} { riser $xa $net }
     return $xa
@@ -364,37 +364,37 @@ proc inverter {name x pwidth {gate ""}} {
 # Column slots, skipping any group whose outputs would meet a reserved riser.
 set slot 2.4
 proc claim {count risers} {
-    global slot pitchd reserved
+    global slot driver_pitch reserved
     for {set tries 0} {$tries < 20} {incr tries} {
         set clear 1
         foreach offset $risers {
-            set x [expr {$slot + $offset * $pitchd + 0.8}]
+            set x [expr {$slot + $offset * $driver_pitch + 0.8}]
             foreach spot $reserved { if {abs($x - $spot) < 1.8} { set clear 0 } }
         }
         if {$clear} break
-        set slot [expr {$slot + $pitchd}]
+        set slot [expr {$slot + $driver_pitch}]
     }
     set x $slot
-    set slot [expr {$slot + $count * $pitchd}]
+    set slot [expr {$slot + $count * $driver_pitch}]
     return $x
 }
 
 # Bridge reset, placed mid-row to keep the BP and BN buses short.
 proc bridge_reset {} {
-    global pitchd yp yn ymid
+    global driver_pitch pmos_y nmos_y gate_y
     set x [claim 1 {0}]
-    place [device p 0.42] XMPRN $x $yp
-    rect metal1 [expr {$x - 0.335}] $yp [expr {$x - 0.105}] [expr {$yp + 0.8}]
-    rect metal1 [expr {$x - 0.115}] [expr {$ymid - 0.16}] [expr {$x + 0.115}] [expr {$yp - 0.35}]
+    place [device p 0.42] XMPRN $x $pmos_y
+    rect metal1 [expr {$x - 0.335}] $pmos_y [expr {$x - 0.105}] [expr {$pmos_y + 0.8}]
+    rect metal1 [expr {$x - 0.115}] [expr {$gate_y - 0.16}] [expr {$x + 0.115}] [expr {$pmos_y - 0.35}]
     input $x PH_RSTB
     output $x [list $x] 0
     riser $x BN
     set x [claim 1 {0}]
     nmos XMNRP $x 0.42
     input $x PH_RST
-    via1 [expr {$x + 0.22}] [expr {$yn - 0.155}]
-    rect metal2 [expr {$x + 0.06}] [expr {$yn - 0.295}] [expr {$x + 0.94}] [expr {$yn - 0.015}]
-    rect metal2 [expr {$x + 0.66}] [expr {$yn - 0.295}] [expr {$x + 0.94}] [expr {$yp + 0.32}]
+    via1 [expr {$x + 0.22}] [expr {$nmos_y - 0.155}]
+    rect metal2 [expr {$x + 0.06}] [expr {$nmos_y - 0.295}] [expr {$x + 0.94}] [expr {$nmos_y - 0.015}]
+    rect metal2 [expr {$x + 0.66}] [expr {$nmos_y - 0.295}] [expr {$x + 0.94}] [expr {$pmos_y + 0.32}]
     riser $x BP
 }
 
@@ -402,7 +402,7 @@ for {set bit 0} {$bit < 5} {incr bit} {
     if {$bit == 4} bridge_reset
     set x [claim 4 {3}]
     set xa [nand3 P$bit $x TRIM$bit TRIM5 0.42]
-    set xi [expr {$xa + $pitchd}]
+    set xi [expr {$xa + $driver_pitch}]
     inverter P${bit}o $xi [expr {$bit >= 3 ? 0.84 : 0.42}]
     link $xa $xi
     riser $xi plus$bit
@@ -415,47 +415,48 @@ set x [claim 3 {2}]
 nand3 HN $x TRIM5 HALF 0.42 halfminus
 set x [claim 4 {3}]
 set xa [nand3 HP $x TRIM5B HALF 0.42]
-set xi [expr {$xa + $pitchd}]
+set xi [expr {$xa + $driver_pitch}]
 inverter Ho $xi 0.42
 link $xa $xi
 riser $xi halfplus
 
-# sign
+# sign inverter
 set x [claim 1 {}]
 inverter 0 $x 0.42 TRIM5
-rect metal2 [expr {$x + 0.66}] [expr {$busy(TRIM5B) - 0.2}] [expr {$x + 0.94}] $yn
-via2 [expr {$x + 0.8}] $busy(TRIM5B)
+rect metal2 [expr {$x + 0.66}] [expr {$level(TRIM5B) - 0.2}] [expr {$x + 0.94}] $nmos_y
+via2 [expr {$x + 0.8}] $level(TRIM5B)
 
-set xend [expr {$slot - $pitchd + 1.3}]
+set row_end [expr {$slot - $driver_pitch + 1.3}]
 
 # RAILS AND WELL
-rect nwell 1.1 [expr {$yp - 1.34}] $xend [expr {$yp + 1.34}]
-rect metal1 1.1 [expr {$yp + 0.75}] $xend [expr {$yp + 1.19}]
-rect metal1 [expr {$xvss - 0.3}] [expr {$yn - 1.165}] $xend [expr {$yn - 0.725}]
-pin VDD metal1 1.6 [expr {$yp + 0.97}]
-pin VSS metal1 [expr {$xvss + 0.6}] [expr {$yn - 0.945}]
+rect nwell 1.1 [expr {$pmos_y - 1.34}] $row_end [expr {$pmos_y + 1.34}]
+rect metal1 1.1 [expr {$pmos_y + 0.75}] $row_end [expr {$pmos_y + 1.19}]
+rect metal1 [expr {$vss_x - 0.3}] [expr {$nmos_y - 1.165}] $row_end [expr {$nmos_y - 0.725}]
+pin VDD metal1 1.6 [expr {$pmos_y + 0.97}]
+pin VSS metal1 [expr {$vss_x + 0.6}] [expr {$nmos_y - 0.945}]
 
 # VSS rail up to the VSS plate bus
-via1 $xvss [expr {$yn - 0.945}]
-rect metal2 [expr {$xvss - 0.2}] [expr {$yn - 1.1}] [expr {$xvss + 0.2}] [expr {$yn + 0.1}]
-via2 $xvss [expr {$yn - 0.1}]
-rect metal3 [expr {$xvss - 0.2}] [expr {$yn - 0.3}] [expr {$xvss + 0.2}] [expr {$yn + 0.8}]
-via3 $xvss [expr {$yn + 0.6}]
-rect metal4 [expr {$xvss - 0.2}] [expr {$yn + 0.4}] [expr {$xvss + 0.2}] [expr {$busy(VSS) + 0.2}]
-via3 $xvss $busy(VSS)
-reach VSS $xvss
+via1 $vss_x [expr {$nmos_y - 0.945}]
+rect metal2 [expr {$vss_x - 0.2}] [expr {$nmos_y - 1.1}] [expr {$vss_x + 0.2}] [expr {$nmos_y + 0.1}]
+via2 $vss_x [expr {$nmos_y - 0.1}]
+rect metal3 [expr {$vss_x - 0.2}] [expr {$nmos_y - 0.3}] [expr {$vss_x + 0.2}] [expr {$nmos_y + 0.8}]
+via3 $vss_x [expr {$nmos_y + 0.6}]
+rect metal4 [expr {$vss_x - 0.2}] [expr {$nmos_y + 0.4}] [expr {$vss_x + 0.2}] [expr {$level(VSS) + 0.2}]
+via3 $vss_x $level(VSS)
+reach VSS $vss_x
 
 # BUS BARS
-set xmax [expr {max($xend, $xright + 0.8)}]
+set bar_end [expr {max($row_end, $bp_x + 0.8)}]
 foreach net $buses {
     lassign $span($net) low high
-    rect metal3 [expr {$low - 0.3}] [expr {$busy($net) - 0.2}] [expr {$high + 0.3}] [expr {$busy($net) + 0.2}]
+    rect metal3 [expr {$low - 0.3}] [expr {$level($net) - 0.2}] [expr {$high + 0.3}] [expr {$level($net) + 0.2}]
 }
+# PH_STEPB has no load in this cell, so its bar carries only the port label.
 foreach net $inputs {
-    rect metal3 0.3 [expr {$busy($net) - 0.2}] $xmax [expr {$busy($net) + 0.2}]
+    rect metal3 0.3 [expr {$level($net) - 0.2}] $bar_end [expr {$level($net) + 0.2}]
 }
 foreach net {TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF PH_STEP PH_STEPB PH_RST PH_RSTB} {
-    pin $net metal3 0.5 $busy($net)
+    pin $net metal3 0.5 $level($net)
 }
 
 # OUTPUT
