@@ -7,12 +7,13 @@ VREFS vrefs 0 0.15
 XRREF vrefs VREF VSS sky130_fd_pr__res_high_po W=0.35 L=20 ; about 20 kohm source
 
 * PHASES
-* Order of phasegen: PH_RST opens 1 ns after CLK rises and PH_STEP rises
-* 3 ns later. PH_STEP falls 2 ns after CLK falls and PH_RST closes 4 ns later.
-VRST rsti 0 pulse({vdd} 0 0.5u 1n 1n 0.504u 1u)
-VRSTB rstbi 0 pulse(0 {vdd} 0.5u 1n 1n 0.504u 1u)
-VSTEP stepi 0 pulse(0 {vdd} 0.503u 1n 1n 0.498u 1u)
-VSTEPB stepbi 0 pulse({vdd} 0 0.503u 1n 1n 0.498u 1u)
+* Edges as phasegen gives them at tt, counted from a clock that rises at 0.5 us
+* and falls at 1 us: PH_RST opens at once and PH_STEP rises 3 ns later, PH_STEP
+* falls 3 ns after the clock falls and PH_RST closes 3 ns after that.
+VRST rsti 0 pulse({vdd} 0 0.5u 0.2n 0.2n 0.5058u 1u)
+VRSTB rstbi 0 pulse(0 {vdd} 0.5u 0.2n 0.2n 0.5058u 1u)
+VSTEP stepi 0 pulse(0 {vdd} 0.503u 0.2n 0.2n 0.4998u 1u)
+VSTEPB stepbi 0 pulse({vdd} 0 0.503u 0.2n 0.2n 0.4998u 1u)
 XBRST rsti VSS VSS VDD VDD PH_RST sky130_fd_sc_hd__buf_2
 XBRSTB rstbi VSS VSS VDD VDD PH_RSTB sky130_fd_sc_hd__buf_2
 XBSTEP stepi VSS VSS VDD VDD PH_STEP sky130_fd_sc_hd__buf_2
@@ -20,7 +21,7 @@ XBSTEPB stepbi VSS VSS VDD VDD PH_STEPB sky130_fd_sc_hd__buf_2
 
 * CODES
 * Cycle 1 runs at zero, 2 at +31, 3 at -31, 4 and 5 at zero with the half step on BN and BP.
-* Codes change 3 ns after CLK falls, as the logic's do, while PH_STEP may still be high.
+* Codes change 3 ns after the clock falls, as the logic's do, while PH_STEP may still be high.
 VT5 t5 0 pwl(0 {vdd} 3.003u {vdd} 3.004u 0 4.003u 0 4.004u {vdd} 5.003u {vdd} 5.004u 0)
 VBITS bits 0 pwl(0 0 2.003u 0 2.004u {vdd} 4.003u {vdd} 4.004u 0)
 VHALF half 0 pwl(0 0 4.003u 0 4.004u {vdd})
