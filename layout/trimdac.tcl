@@ -58,10 +58,12 @@ load trimdac -silent
 # run P N N P P N N P ..., so each array is symmetric about the centre, and
 # N column c carries the plan of P column c^1 beside it. The series units sit
 # in the middle three rows of the four centre columns. The half unit and the
-# odd load unit of each array form one point-symmetric pair next to that
-# block. The other P units are taken in point-symmetric pairs nearest the
-# centre first: bit 0, bit 1, load, bit 2, bit 3, bit 4, and spare units (both
-# plates on VSS) at the corners.
+# odd load unit of each array form one point-symmetric pair above and below
+# that block. Load and spare units (both plates on VSS) flank it, because a
+# bit unit there picked up 0.1 fF from the top plates on X, and X is 17 times
+# more sensitive than BP. The other P units are taken in point-symmetric
+# pairs nearest the centre first: bit 0, bit 1, bit 2, bit 3, bit 4, and the
+# last spare pair at two corners.
 set rows 13
 set cols 12
 set pitchx 5.2 ;# capm to unrelated metal3 is 1.34 um
@@ -78,6 +80,9 @@ proc side {col} { return [expr {($col % 4 == 0 || $col % 4 == 3) ? "P" : "N"}] }
 foreach row {5 6 7} { foreach col {4 7} { set plan($row,$col) series } }
 set plan(4,4) half
 set plan(8,7) load
+foreach {row col group} {5 3 load 6 3 load 7 3 spare 7 8 load 6 8 load 5 8 spare} {
+    set plan($row,$col) $group
+}
 set pairs {}
 for {set row 0} {$row < $rows} {incr row} {
     for {set col 0} {$col < $cols} {incr col} {
@@ -91,7 +96,7 @@ for {set row 0} {$row < $rows} {incr row} {
 }
 set pairs [lsort -real -index 0 [lsort -integer -index 1 [lsort -integer -index 2 $pairs]]]
 set order {}
-foreach {group count} {bit0 1 bit1 2 load 2 bit2 4 bit3 8 bit4 16 spare 2} {
+foreach {group count} {bit0 1 bit1 2 bit2 4 bit3 8 bit4 16 spare 1} {
     for {set index 0} {$index < $count} {incr index} { lappend order $group }
 }
 if {[llength $order] != [llength $pairs]} { error "plan: [llength $pairs] pairs for [llength $order] groups" }
@@ -177,8 +182,10 @@ foreach col [list -1 $cols] {
 }
 
 # BOTTOM PLATES
-# Each unit has a metal3 strip under its plate with a via2 down to the metal2
-# track of its net. The tracks of a column run under it to the plate buses.
+# Each unit has a metal3 strip beside its plate with a via2 down to the
+# metal2 track of its net. The tracks of a column run under it to the plate
+# buses. Strips point away from the gap that carries X, because X picked up
+# 0.5 fF from the strips of bit 1 there, which is a fifth of an LSB.
 for {set col 0} {$col < $cols} {incr col} {
     # The BP or BN track of the series units goes at the edge with the VSS
     # track beside it, so that no bit track runs next to a bridge node.
@@ -199,9 +206,12 @@ for {set col 0} {$col < $cols} {incr col} {
         lassign [origin $col $row] x y
         set net [lindex [nets $row $col] 1]
         set track [expr {$x - 1.6 + 0.48 * [lsearch -exact $tracks $net]}]
-        rect metal3 [expr {$x - 1.93}] [expr {$y - 1.8}] [expr {$x + 1.93}] [expr {$y - 1.15}]
-        square via2 $track [expr {$y - 1.5}] 0.28
-        set top($net) [expr {$y - 1.3}]
+        set direction [expr {$row < 6 ? -1 : 1}]
+        set near [expr {$y + $direction * 1.15}]
+        set far [expr {$y + $direction * 1.8}]
+        rect metal3 [expr {$x - 1.93}] [expr {min($near, $far)}] [expr {$x + 1.93}] [expr {max($near, $far)}]
+        square via2 $track [expr {$y + $direction * 1.5}] 0.28
+        set top($net) [expr {$y + $direction * 1.5 + 0.2}]
     }
     foreach net $tracks {
         set track [expr {[lindex [origin $col 0] 0] - 1.6 + 0.48 * [lsearch -exact $tracks $net]}]
