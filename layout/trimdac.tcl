@@ -131,14 +131,15 @@ proc nets {row col} {
 
 # PLATE BUSES
 # Metal3 buses under the array, one per bottom-plate net, each as long as
-# its connections need.
+# its connections need. BN and BP come first, with VSS between them and the
+# bit buses, because BN beside the bit 0 bus added a sixth of an LSB to bit 0.
 proc reach {net x} {
     global span
     if {![info exists span($net)]} { set span($net) [list $x $x]; return }
     lassign $span($net) low high
     set span($net) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
 }
-set buses {VSS BP BN plus0 plus1 plus2 plus3 plus4 halfplus minus0 minus1 minus2 minus3 minus4 halfminus}
+set buses {BN BP VSS plus0 plus1 plus2 plus3 plus4 halfplus minus0 minus1 minus2 minus3 minus4 halfminus}
 set index 0
 foreach net $buses {
     set level($net) [expr {$array_y - 2.6 - $index * 0.9}]
@@ -175,11 +176,9 @@ for {set row -1} {$row < $rows} {incr row} {
         rect metal3 [expr {$x - 1.93}] [expr {$y + 1.15}] [expr {$x + 1.93}] [expr {$y + $pitchy - 1.15}]
     }
 }
-foreach col [list -1 $cols] {
-    lassign [origin $col -1] x y
-    rect metal3 [expr {$x - 1.93}] [expr {$level(VSS) - 0.2}] [expr {$x + 1.93}] [expr {$y - 1.15}]
-    reach VSS $x
-}
+lassign [origin -1 -1] x y
+rect metal3 [expr {$x - 1.93}] [expr {$level(VSS) - 0.2}] [expr {$x + 1.93}] [expr {$y - 1.15}]
+reach VSS $x
 
 # BOTTOM PLATES
 # Each unit has a metal3 strip beside its plate with a via2 down to the
