@@ -60,10 +60,10 @@ load trimdac -silent
 # in the middle three rows of the four centre columns. The half unit and the
 # odd load unit of each array form one point-symmetric pair above and below
 # that block. Load and spare units (both plates on VSS) flank it, because a
-# bit unit there picked up 0.1 fF from the top plates on X, and X is 17 times
-# more sensitive than BP. The other P units are taken in point-symmetric
-# pairs nearest the centre first: bit 0, bit 1, bit 2, bit 3, bit 4, and the
-# last spare pair at two corners.
+# bit unit there picked up 0.1 fF to the top plates on X, and a femtofarad on
+# X moves it about ten times more than one on BP. The other P units are taken
+# in point-symmetric pairs nearest the centre first: bit 0, bit 1, bit 2,
+# bit 3, bit 4, and the last spare pair at two corners.
 set rows 13
 set cols 12
 set pitchx 5.2 ;# capm to unrelated metal3 is 1.34 um
@@ -132,7 +132,8 @@ proc nets {row col} {
 # PLATE BUSES
 # Metal3 buses under the array, one per bottom-plate net, each as long as
 # its connections need. BN and BP come first, with VSS between them and the
-# bit buses, because BN beside the bit 0 bus added a sixth of an LSB to bit 0.
+# bit buses, because BN beside the bit 0 bus made bit 0 0.15 mV heavier at
+# 1.4 V.
 proc reach {net x} {
     global span
     if {![info exists span($net)]} { set span($net) [list $x $x]; return }
@@ -183,8 +184,8 @@ reach VSS $x
 # BOTTOM PLATES
 # Each unit has a metal3 strip beside its plate with a via2 down to the
 # metal2 track of its net. The tracks of a column run under it to the plate
-# buses. Strips point away from the gap that carries X, because X picked up
-# 0.5 fF from the strips of bit 1 there, which is a fifth of an LSB.
+# buses. Strips point away from the gap that carries X, which took 0.15 fF
+# off the coupling of X to each of the bit 1 and bit 4 bottom plates.
 for {set col 0} {$col < $cols} {incr col} {
     # The BP or BN track of the series units goes at the edge with the VSS
     # track beside it, so that no bit track runs next to a bridge node.
