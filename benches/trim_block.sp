@@ -36,8 +36,9 @@ XDAC VDD VSS X TRIM5 TRIMS TRIMS TRIMS TRIMS TRIMS HALF PH_RST PH_RSTB PH_STEP P
 * X is reset to VREF as in calibration, and C_A steps as in normal mode.
 XMRX X PH_RST VREF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; X reset switch of scdiv
 XBPLATE PH_STEP VSS VSS VDD VDD plate sky130_fd_sc_hd__buf_2
-* Unit instances below are typed out by tools/units.tcl.
+
 * C_A, 9 UNITS
+* Unit instances of C_A and C_B are typed out by tools/units.tcl.
 XCA0 X plate sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCA1 X plate sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCA2 X plate sky130_fd_pr__cap_mim_m3_1 W=2 L=2
