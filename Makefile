@@ -54,7 +54,7 @@ build/gds/%.gds: layout/%.tcl
 refsweep:
 	tclsh tools/refsweep.tcl
 
-tt: all
+tt: all layout
 	$(SIGNOFF) sim $(CONFIG) monitor --corner tt --samples 0 -j 1 --at temp=27
 
 # The whole monitor at the extreme corners (ss_cold at 1.4 V, ff_hot at
@@ -62,7 +62,7 @@ tt: all
 # per run, in a folder of its own so that the tt run of make tt stays.
 CORNERS ?= ss_cold,ff_hot
 TEMPS ?= 0,85
-corners: all
+corners: all layout
 	$(SIGNOFF) sim $(CONFIG) monitor --corner $(CORNERS) --samples 0 -j 4 --at temp=$(TEMPS) \
 	    --out build/signoff/corners
 
@@ -109,7 +109,7 @@ spread: all layout
 	  echo "commit: $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches layout || echo ' with uncommitted changes')"; \
 	  echo "options: reltol=1e-4"; grep -h "^Not a sign-off" build/signoff/spread/*.log | sort -u; } > runs/spread/run.txt
 
-slice: all
+slice: all layout
 	$(SIGNOFF) sim $(CONFIG) slice --corner tt --samples 0 -j 1
 
 MONITOR_CSV ?= $(firstword $(wildcard build/signoff/atimon.sim.monitor/spec/monitor/tt*/monitor.csv))
