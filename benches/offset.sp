@@ -1,31 +1,39 @@
-atimon offset: search on the real reference, then a slow perturbation of X in the calibration connection
+atimon offset: search on the real reference, then the comparator threshold in both connections near the trip
 
 * SEGMENTS (us)
-* 0 wake at 2.2 and search on VREF, then the final code at rest, 1 ramp of
-* the perturbation of X from 110
-.param t_wake=2.2u t_ramp=110u t_end=152u
-.param ramp_low=-0.46 ramp_rate=22.9e3
+* 0 wake at 2.2 and search, READY at 87.0
+* 1 final code in the calibration connection at the wake supply, from 87.2
+* 2 supply moves to v_trip over 2 us, from 92.2
+* 3 ramp of X in the calibration connection, from 96.2
+* 4 normal connection, ramp of X, from 122.2
+* 5 clock stopped with PH_RST closed, so VREF settles, from 170.25
+.param t_wake=2.2u t_rest=87.2u t_move=92.2u t_cal=96.2u t_normal=122.2u t_pause=170.25u t_end=190.25u
+.param v_trip=1.62
 
-Vsupply vdd 0 {vdd}
-Vsegment segment 0 PWL(0 0 {t_ramp - 1n} 0 {t_ramp} 1 {t_end} 1)
+Vsupply vdd 0 PWL(0 {vdd} {t_move} {vdd} {t_move + 2u} {v_trip})
+Vsegment segment 0 PWL(0 0 {t_rest} 0 {t_rest + 1n} 1 {t_move} 1 {t_move + 1n} 2 {t_cal} 2 {t_cal + 1n} 3
++ {t_normal} 3 {t_normal + 1n} 4 {t_pause} 4 {t_pause + 1n} 5)
 
 * BENCH CLOCK AND CONTROLS
-Vbench vbench 0 {vdd}
-Vclk clk_source 0 PULSE(0 {vdd} 0.5u 1n 1n 499n 1u)
-Ven en_source 0 PWL(0 0 {t_wake} 0 {t_wake + 1n} {vdd})
-Vpd pd_source 0 PWL(0 {vdd} {t_wake} {vdd} {t_wake + 1n} 0)
+* Kit buffers on their own copy of the supply drive the pins. The clock
+* stops in its low phase.
+Bbench vbench 0 V = v(vdd)
+Vclk_unit clk_unit 0 PULSE(0 1 0.5u 1n 1n 499n 1u)
+Vclock_on clock_on 0 PWL(0 1 {t_pause} 1 {t_pause + 1n} 0)
+Ven_unit en_unit 0 PWL(0 0 {t_wake} 0 {t_wake + 1n} 1)
+Bclk clk_source 0 V = v(vbench) * v(clk_unit) * v(clock_on)
+Ben en_source 0 V = v(vbench) * v(en_unit)
+Bpd pd_source 0 V = v(vbench) * (1 - v(en_unit))
 Xdrive_clk clk_source 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
 Xdrive_en en_source 0 0 vbench vbench en sky130_fd_sc_hd__buf_2
 Xdrive_pd pd_source 0 0 vbench vbench pd sky130_fd_sc_hd__buf_2
 
 * MACRO
-* The divider stays in its calibration connection after the search, because
-* its CAL pin is tied high here.
 Xgate_en pd en 0 0 vdd vdd gate sky130_fd_sc_hd__and2b_1
 Xgate clk gate 0 0 vdd vdd gclk sky130_fd_sc_hd__dlclkp_1
 Xref vdd 0 pd vref ref3t
 Xphase vdd 0 gclk run ph_rst ph_rstb ph_step ph_stepb ph_cmp ph_cmpb phasegen
-Xdiv vdd 0 vref x inn vdd ph_rst ph_rstb ph_step ph_stepb scdiv
+Xdiv vdd 0 vref x inn cal ph_rst ph_rstb ph_step ph_stepb scdiv
 Xtrim vdd 0 x trim5 trim4 trim3 trim2 trim1 trim0 half ph_rst ph_rstb ph_step ph_stepb trimdac
 Xcmp vdd 0 x inn ph_cmp outp outn strongarm
 Xlatch vdd 0 outp outn dec decb srlatch
@@ -33,20 +41,60 @@ Cw_gclk gclk 0 10f
 Cw_cmp ph_cmp 0 5f
 Cw_dec dec 0 10f
 
-* PERTURBATION OF X
-* One unit capacitor steps X with PH_STEP by a share of the bench ramp, from
-* about -4 mV at 0.2 mV per clock at X. INN keeps its own hold capacitor throughout.
-Vramp ramp 0 PWL(0 0 {t_ramp - 1n} 0 {t_ramp} {ramp_low} {t_end} {ramp_low + ramp_rate * (t_end - t_ramp)})
-Bplate plate 0 V = v(ramp) * v(ph_step) / v(vdd)
+* RAMPS OF X
+* One unit capacitor steps X with PH_STEP by a plate voltage p, about 8.7 mV
+* per volt at X. Each ramp rises fast until the first cycle in which DEC is
+* low, then steps back by more than one fast step and rises slowly through
+* the threshold again. The calibration ramp starts about 3 mV below the
+* resting X - INN and the normal one about 18 mV below.
+.param cal_start=-0.345 cal_fast=0.0575e6 cal_back=0.092 cal_slow=0.00575e6
+.param normal_start=-2.07 normal_fast=0.1725e6 normal_back=0.299 normal_slow=0.0115e6
+Vwindow_cal window_cal 0 PWL(0 0 {t_cal} 0 {t_cal + 1n} 1 {t_normal} 1 {t_normal + 1n} 0)
+Vwindow_normal window_normal 0 PWL(0 0 {t_normal} 0 {t_normal + 1n} 1 {t_pause} 1 {t_pause + 1n} 0)
+Vmove_normal move_normal 0 PWL(0 0 {t_normal + 3u} 0 {t_normal + 3u + 1n} 1)
+Bslope_cal 0 ramp_cal I = 1u * v(window_cal) * (cal_fast * (1 - v(u_seen_cal)) + cal_slow * v(u_seen_cal))
+Cramp_cal ramp_cal 0 1u
+Rramp_cal ramp_cal 0 1e12
+Bslope_normal 0 ramp_normal I = 1u * v(window_normal) * v(move_normal)
++ * (normal_fast * (1 - v(u_seen_normal)) + normal_slow * v(u_seen_normal))
+Cramp_normal ramp_normal 0 1u
+Rramp_normal ramp_normal 0 1e12
+Bplate plate 0 V = (v(window_cal) * (cal_start + v(ramp_cal) - cal_back * v(u_seen_cal))
++ + v(window_normal) * (normal_start + v(ramp_normal) - normal_back * v(u_seen_normal))) * v(ph_step) / v(vdd)
 Xperturb x plate sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 
+* FIRST LOW DECISION OF EACH RAMP
+* DEC is sampled on the falling clock edge, as the logic samples it.
+Awindows [window_cal window_normal] [d_window_cal d_window_normal] to_digital_unit
+.model to_digital_unit adc_bridge(in_low=0.5 in_high=0.5)
+Aclock_invert d_clk d_clkb invert
+Adec_invert d_dec d_decb invert
+.model invert d_inverter(rise_delay=1n fall_delay=1n)
+Alow_cal [d_decb d_window_cal] d_low_cal and_gate
+Alow_normal [d_decb d_window_normal] d_low_normal and_gate
+.model and_gate d_and(rise_delay=1n fall_delay=1n)
+Anext_cal [d_low_cal d_seen_cal] d_next_cal or_gate
+Anext_normal [d_low_normal d_seen_normal] d_next_normal or_gate
+.model or_gate d_or(rise_delay=1n fall_delay=1n)
+Aseen_cal d_next_cal d_clkb d_zero d_zero d_seen_cal null seen_flop
+Aseen_normal d_next_normal d_clkb d_zero d_zero d_seen_normal null seen_flop
+.model seen_flop d_dff(clk_delay=1n set_delay=1n reset_delay=1n)
+Azero d_zero logic_zero
+.model logic_zero d_pulldown
+Aseen_bridge [d_seen_cal d_seen_normal] [u_seen_cal u_seen_normal] to_unit
+
 * CALIBRATION LOGIC IN ICARUS
+* The divider keeps its calibration connection until t_normal, after the
+* logic has left it.
 Ain [gclk en pd dec] [d_clk d_en d_pd d_dec] to_digital
 .model to_digital adc_bridge(in_low=0.6 in_high=0.6)
 Alogic [d_clk d_en d_pd d_dec] [d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_half d_cal d_run d_ready d_flag] null calibration
 .model calibration d_cosim simulation="ivlng" sim_args=["$ROOT/build/atimon_cal.vvp"]
-Aout [d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_half d_run d_ready]
-+ [u_trim5 u_trim4 u_trim3 u_trim2 u_trim1 u_trim0 u_half u_run u_ready] to_unit
+Vkeep_cal keep_cal 0 PWL(0 1 {t_normal} 1 {t_normal + 1n} 0)
+Akeep_bridge [keep_cal] [d_keep_cal] to_digital_unit
+Acal_or [d_cal d_keep_cal] d_cal_divider or_gate
+Aout [d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_half d_cal_divider d_run d_ready]
++ [u_trim5 u_trim4 u_trim3 u_trim2 u_trim1 u_trim0 u_half u_cal u_run u_ready] to_unit
 .model to_unit dac_bridge(out_low=0 out_high=1)
 
 * KIT OUTPUT BUFFERS
@@ -57,6 +105,7 @@ Bdrive_trim2 a_trim2 0 V = v(vdd) * v(u_trim2)
 Bdrive_trim1 a_trim1 0 V = v(vdd) * v(u_trim1)
 Bdrive_trim0 a_trim0 0 V = v(vdd) * v(u_trim0)
 Bdrive_half a_half 0 V = v(vdd) * v(u_half)
+Bdrive_cal a_cal 0 V = v(vdd) * v(u_cal)
 Bdrive_run a_run 0 V = v(vdd) * v(u_run)
 Bdrive_ready a_ready 0 V = v(vdd) * v(u_ready)
 Xbuf_trim5 a_trim5 0 0 vdd vdd trim5 sky130_fd_sc_hd__buf_2
@@ -66,10 +115,11 @@ Xbuf_trim2 a_trim2 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_2
 Xbuf_trim1 a_trim1 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_2
 Xbuf_trim0 a_trim0 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_2
 Xbuf_half a_half 0 0 vdd vdd half sky130_fd_sc_hd__buf_2
+Xbuf_cal a_cal 0 0 vdd vdd cal sky130_fd_sc_hd__buf_2
 Xbuf_run a_run 0 0 vdd vdd run sky130_fd_sc_hd__buf_2
 Xbuf_ready a_ready 0 0 vdd vdd ready sky130_fd_sc_hd__buf_2
 
-.save v(vdd) v(segment) v(ready) v(ph_cmp) v(dec) v(x) v(inn) v(vref) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+.save v(vdd) v(segment) v(ready) v(ph_rst) v(ph_cmp) v(dec) v(x) v(inn) v(vref) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 * SOLVER
 .include benches/loop_solver.spice
 * The offset is read to a tenth of a millivolt, and at the default reltol the
@@ -81,7 +131,7 @@ Xbuf_ready a_ready 0 0 vdd vdd ready sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 run
-wrdata offset.csv v(vdd) v(segment) v(ready) v(ph_cmp) v(dec) v(x) v(inn) v(vref) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+wrdata offset.csv v(vdd) v(segment) v(ready) v(ph_rst) v(ph_cmp) v(dec) v(x) v(inn) v(vref) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 .endc
 
 .end

@@ -6,31 +6,65 @@ set bench offset
 source [file join [file dirname [info script]] harness.tcl]
 
 # POSITIVE OFFSET
-set figures [run_case positive {-offset 3.0 -shift 2.5 -code 5}]
+# Searched to 2.4 mV at 1.8 V, thresholds 2.7 mV and 3.0 mV
+set figures [run_case positive {-calibration 2.7 -normal 3.0 -shift 2.0 -injection 0.4 -hold 0.15 -code 5}]
 expect positive $figures status 0 0
-expect positive $figures residual_mv 0.38 0.62
-expect positive $figures raw_mv 2.88 3.12
+expect positive $figures residual_mv 0.55 0.65
+expect positive $figures raw_mv 2.95 3.05
+expect positive $figures mode_gap_mv 0.25 0.35
+expect positive $figures scaling_mv 0.195 0.205
+expect positive $figures shift_mv 1.995 2.005
+expect positive $figures vref_hold_mv 0.145 0.155
 expect positive $figures trim_code 5 5
 
 # NEGATIVE OFFSET
-set figures [run_case negative {-offset -3.0 -shift -2.0 -code -4}]
-expect negative $figures residual_mv 0.88 1.12
-expect negative $figures raw_mv -3.12 -2.88
-expect negative $figures trim_code -4 -4
+# Searched to -3.3 mV at 1.4 V, thresholds -3.5 mV and -4.0 mV
+set figures [run_case negative {-calibration -3.5 -normal -4.0 -shift -3.0 -injection -0.3
+    -hold -0.12 -v_wake 1.4 -code -6}]
+expect negative $figures status 0 0
+expect negative $figures residual_mv 0.65 0.75
+expect negative $figures raw_mv -4.05 -3.95
+expect negative $figures mode_gap_mv -0.55 -0.45
+expect negative $figures scaling_mv 0.466 0.477
+expect negative $figures shift_mv -3.005 -2.995
+expect negative $figures vref_hold_mv -0.125 -0.115
+expect negative $figures trim_code -6 -6
 
 # LARGE RESIDUAL
-set figures [run_case large {-offset 1.0 -shift 4.5 -code 9}]
-expect large $figures residual_mv 3.38 3.62
+set figures [run_case large {-calibration 1.0 -normal 1.2 -shift 3.5 -injection 0.4}]
+expect large $figures residual_mv 2.65 2.75
+
+# WORST HOLD, BOTH SIGNS AND BOTH ORDERS
+foreach {name holds low high} {
+    hold_negative_last {0.1 -0.3} -0.305 -0.295
+    hold_negative_first {-0.3 0.1} -0.305 -0.295
+    hold_positive_last {-0.1 0.3} 0.295 0.305
+    hold_positive_first {0.3 -0.1} 0.295 0.305
+} {
+    set figures [run_case $name [list -hold $holds]]
+    expect $name $figures vref_hold_mv $low $high
+}
 
 # REPEATED TIME POINT, AS NGSPICE WRITES AT BREAKPOINTS
 set figures [run_case repeated {-repeat 1}]
 expect repeated $figures status 0 0
-expect repeated $figures residual_mv 0.38 0.62
+expect repeated $figures residual_mv 0.55 0.65
 
 # BAD INPUT
-foreach {name options} {no_ready {-ready no} start_low {-start_low 1} garbled {-garble 1} backwards {-backwards 1}} {
+foreach {name options} {
+    no_ready {-ready no}
+    start_low {-start_low 1}
+    never {-never 1}
+    fast_only {-slow 0}
+    short_span {-normal_start -8.0}
+    short_pause {-pause 2.0}
+    unsettled {-unsettled 1}
+    garbled {-garble 1}
+    backwards {-backwards 1}
+} {
     set figures [run_case $name $options]
     expect $name $figures status 1 1
+    expect $name $figures residual_mv absent absent
 }
 expect_missing_fails
 

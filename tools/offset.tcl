@@ -1,9 +1,15 @@
 #!/usr/bin/env tclsh
 # tclsh tools/offset.tcl [offset.csv]
 # Figures of the offset bench from its wrdata table. Columns come in
-# time/value pairs: vdd segment ready ph_cmp dec x inn vref trim5..trim0.
+# time/value pairs: vdd segment ready ph_rst ph_cmp dec x inn vref trim5..trim0.
 
-set names {vdd segment ready ph_cmp dec x inn vref trim5 trim4 trim3 trim2 trim1 trim0}
+set names {vdd segment ready ph_rst ph_cmp dec x inn vref trim5 trim4 trim3 trim2 trim1 trim0}
+
+# A threshold bracketed more widely than this was crossed only by a fast step.
+set resolution_mv 0.3
+set normal_span_mv 10.0
+set settled_mv 0.05
+set settled_window 5e-6
 
 proc fail {message} {
     puts stderr "offset: $message"
@@ -16,56 +22,137 @@ set path [table_path offset.tcl offset.csv]
 # READ TABLE
 set rows [read_wrdata $path $names]
 
+proc segment {row} {
+    return [expr {round([value segment $row])}]
+}
+
 # FIRINGS
 # Each firing is sampled at the last row before PH_CMP leaves a tenth of the
 # supply, so X and INN are at rest and not yet kicked. Its decision is DEC
-# where PH_CMP falls again, as the logic samples it on that clock edge.
+# where PH_CMP falls again, as the logic samples it on that clock edge. INN is
+# also read at the last row before PH_RST leaves nine tenths of the supply,
+# where the hold switch starts to open.
 set firings {}
+set holds {}
 set decisions {}
 set quiet 0
+set closed 0
 set ready_row -1
 for {set row 1} {$row < $rows} {incr row} {
     set previous [expr {$row - 1}]
     if {$ready_row < 0 && [high ready $row]} { set ready_row $row }
+    if {[value ph_rst $row] > 0.9 * [value vdd $row]} { set closed $row }
     if {[value ph_cmp $row] < 0.1 * [value vdd $row]} { set quiet $row }
-    if {[high ph_cmp $row] && ![high ph_cmp $previous]} { lappend firings $quiet }
+    if {[high ph_cmp $row] && ![high ph_cmp $previous]} {
+        lappend firings $quiet
+        lappend holds $closed
+    }
     if {![high ph_cmp $row] && [high ph_cmp $previous] && [llength $firings] > [llength $decisions]} {
         lappend decisions [high dec $previous]
     }
 }
 if {$ready_row < 0} { fail "READY never rises" }
+if {[llength $firings] == 0} { fail "the comparator never fires" }
 
-set rest_differences {}
-set ramp {}
-for {set k 0} {$k < [llength $decisions]} {incr k} {
-    set row [lindex $firings $k]
-    set decision [lindex $decisions $k]
-    set difference [expr {[value x $row] - [value inn $row]}]
-    if {round([value segment $row]) == 0} {
-        if {$row > $ready_row} { lappend rest_differences $difference }
-    } else {
-        lappend ramp [list $row $decision $difference]
+# Firings of one segment as {row decision difference hold}, difference in
+# volts and hold the row where the hold switch opens
+proc segment_firings {wanted} {
+    global firings holds decisions
+    set result {}
+    foreach row $firings hold $holds decision $decisions {
+        if {$decision eq "" || [segment $row] != $wanted} continue
+        lappend result [list $row $decision [expr {[value x $row] - [value inn $row]}] $hold]
     }
+    return $result
 }
-if {[llength $rest_differences] < 3} { fail "fewer than three firings at rest after READY" }
-if {[llength $ramp] < 3} { fail "fewer than three firings on the ramp" }
 
-# REST AND FLIP
-set rest [expr {[tcl::mathop::+ {*}[lrange $rest_differences end-4 end]] / [llength [lrange $rest_differences end-4 end]]}]
-if {![lindex $ramp 0 1]} { fail "DEC is already low at the start of the ramp" }
-set flip ""
-foreach firing $ramp {
+proc mean {values} {
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+# THRESHOLD OF A RAMP
+# The ramp starts with DEC high, rises fast until DEC falls, steps back and
+# rises slowly. The threshold is the middle of the last high-to-low pair.
+proc threshold {name ramp} {
+    global resolution_mv
+    if {[llength $ramp] < 3} { fail "fewer than three firings on the $name ramp" }
+    if {![lindex $ramp 0 1]} { fail "DEC is already low at the start of the $name ramp" }
+    set pair ""
+    for {set index 1} {$index < [llength $ramp]} {incr index} {
+        set before [lindex $ramp [expr {$index - 1}]]
+        set after [lindex $ramp $index]
+        if {[lindex $before 1] && ![lindex $after 1]} { set pair [list $before $after] }
+    }
+    if {$pair eq ""} { fail "DEC never changes on the $name ramp" }
+    lassign $pair before after
+    set width_mv [expr {1e3 * ([lindex $after 2] - [lindex $before 2])}]
+    if {$width_mv <= 0} {
+        fail [format "DEC on the %s ramp is high at %.3f mV and low at %.3f mV below it" \
+            $name [expr {1e3 * [lindex $before 2]}] [expr {1e3 * [lindex $after 2]}]]
+    }
+    if {$width_mv > $resolution_mv} {
+        fail [format "the %s ramp crossed its threshold only in %.3f mV steps" $name $width_mv]
+    }
+    return [list [expr {([lindex $before 2] + [lindex $after 2]) / 2}] [lindex $after 0]]
+}
+
+# SHIFT SET AT WAKE
+# The sign cycle runs at zero shift, so its X - INN is the injection alone.
+set sign_row [lindex $firings 0]
+if {[segment $sign_row] != 0} { fail "no firing during the search" }
+set injection [expr {[value x $sign_row] - [value inn $sign_row]}]
+set rest {}
+set wake_supply {}
+foreach firing [segment_firings 1] {
     lassign $firing row decision difference
-    if {!$decision} {
-        set flip $firing
+    if {$row <= $ready_row} continue
+    lappend rest $difference
+    lappend wake_supply [value vdd $row]
+}
+if {[llength $rest] < 3} { fail "fewer than three firings at rest after READY" }
+set searched [mean [lrange $rest end-2 end]]
+set v_wake [mean [lrange $wake_supply end-2 end]]
+set shift [expr {$searched - $injection}]
+
+# BOTH CONNECTIONS
+lassign [threshold calibration [segment_firings 3]] calibration_threshold
+set normal [segment_firings 4]
+lassign [threshold normal $normal] normal_threshold flip_row
+set v_trip [value vdd $flip_row]
+set normal_start [lindex $normal 0 2]
+if {1e3 * ($normal_threshold - $normal_start) < $normal_span_mv} {
+    fail [format "the normal ramp starts %.3f mV below its threshold, less than %.0f mV" \
+        [expr {1e3 * ($normal_threshold - $normal_start)}] $normal_span_mv]
+}
+
+# SETTLED REFERENCE
+set last_row [expr {$rows - 1}]
+if {[segment $last_row] != 5} { fail "the table ends before the clock stops" }
+set vref_settled [value vref $last_row]
+set earlier -1
+for {set row $last_row} {$row >= 0 && [segment $row] == 5} {incr row -1} {
+    if {[value time $last_row] - [value time $row] >= $settled_window} {
+        set earlier $row
         break
     }
 }
-if {$flip eq ""} { fail "DEC never falls on the ramp" }
-lassign $flip flip_row - flip_difference
+if {$earlier < 0} { fail "the clock stops for less than [expr {$settled_window * 1e6}] us" }
+if {1e3 * abs($vref_settled - [value vref $earlier]) > $settled_mv} {
+    fail [format "VREF still moves by %.3f mV over the last %.0f us" \
+        [expr {1e3 * ($vref_settled - [value vref $earlier])}] [expr {$settled_window * 1e6}]]
+}
 
-set residual_mv [expr {1e3 * abs($flip_difference - $rest)}]
-set raw_mv [expr {1e3 * $flip_difference}]
+# HOLD OF VREF ON INN
+# Read on the slow part of the normal ramp, from the first low decision on.
+set hold_worst ""
+set slow 0
+foreach firing $normal {
+    lassign $firing row decision difference hold
+    if {!$decision} { set slow 1 }
+    if {!$slow} continue
+    set deviation [expr {[value inn $hold] - $vref_settled}]
+    if {$hold_worst eq "" || abs($deviation) > abs($hold_worst)} { set hold_worst $deviation }
+}
 
 # FINAL CODE
 set magnitude 0
@@ -74,6 +161,10 @@ foreach bit {trim4 trim3 trim2 trim1 trim0} {
 }
 set code [expr {[high trim5 $flip_row] ? $magnitude : -$magnitude}]
 
-puts [format "residual_mv = %.3f" $residual_mv]
-puts [format "raw_mv = %.3f" $raw_mv]
+puts [format "residual_mv = %.3f" [expr {1e3 * abs($normal_threshold - $searched)}]]
+puts [format "raw_mv = %.3f" [expr {1e3 * $normal_threshold}]]
+puts [format "scaling_mv = %.3f" [expr {1e3 * $shift * (1 - $v_trip / $v_wake)}]]
+puts [format "mode_gap_mv = %.3f" [expr {1e3 * ($normal_threshold - $calibration_threshold)}]]
+puts [format "vref_hold_mv = %.3f" [expr {1e3 * $hold_worst}]]
+puts [format "shift_mv = %.3f" [expr {1e3 * $shift}]]
 puts [format "trim_code = %d" $code]

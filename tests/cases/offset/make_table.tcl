@@ -1,44 +1,120 @@
 #!/usr/bin/env tclsh
 # tclsh make_table.tcl OUT.csv ?option value ...?
-# Writes an offset-bench table of an ideal comparator with input offset
-# -offset (mV: DEC is 1 while X - INN is below it) after a search that left
-# the shift -shift (mV) on X, at eight rows per clock cycle.
+# Writes an offset-bench table of an ideal comparator at eight rows per clock
+# cycle: DEC is 1 while X - INN is below -calibration (mV) in the calibration
+# connection and below -normal in the normal one. The search left X - INN at
+# -shift plus -injection at rest, -injection being X - INN at zero shift.
+# Each ramp moves X - INN as the bench does: fast until DEC is first low, then
+# back and slowly up. INN takes its value before PH_RST falls and drops by
+# -step (mV) when the hold switch opens. The ramps start off the grid of the thresholds, so each
+# threshold is read to within 0.03 mV. In the normal connection INN sits -hold (mV, a list
+# taken in turn, one value a firing) above the settled VREF.
 
-array set option {-offset 3.0 -shift 2.5 -code 5 -ready yes -garble 0 -repeat 0 -backwards 0 -start_low 0}
+array set option {
+    -calibration 2.7 -normal 3.0 -shift 2.0 -injection 0.4 -hold 0.15 -step 0.3
+    -v_wake 1.8 -v_trip 1.62 -code 5 -normal_start -14.0 -slow 1
+    -ready yes -start_low 0 -never 0 -pause 20.0 -unsettled 0
+    -garble 0 -repeat 0 -backwards 0
+}
 set out_path [lindex $argv 0]
 array set option [lrange $argv 1 end]
 
-set t_ramp 110.0
-set t_end 152.0
+# SEGMENTS (us), as in benches/offset.sp
+set t_ready 87.0
+set starts {0.0 87.2 92.2 96.2 122.2 170.25}
+set t_end [expr {170.25 + $option(-pause)}]
 set step 0.125
-set vdd 1.8
-set vref 0.15
+set vref 0.142
 
+proc segment_at {t} {
+    global starts
+    set segment 0
+    for {set index 1} {$index < [llength $starts]} {incr index} {
+        if {$t >= [lindex $starts $index]} { set segment $index }
+    }
+    return $segment
+}
+
+# X - INN (mV) and INN offset of each firing, and the decisions
+set searched [expr {$option(-shift) + $option(-injection)}]
+set firing_index 0
+set ramp_index 0
+set ramp_seen -1
+set ramp_segment -1
+set ramp_value 0.0
+proc next_firing {segment} {
+    global option searched firing_index ramp_index ramp_seen ramp_segment ramp_value
+    set hold 0.0
+    if {$segment != $ramp_segment} {
+        set ramp_segment $segment
+        set ramp_index 0
+        set ramp_seen -1
+    }
+    switch $segment {
+        0 { set difference [expr {$firing_index == 0 ? $option(-injection) : $searched + 3.0 / (1 + $firing_index)}] }
+        1 { set difference $searched }
+        2 { set difference [expr {$searched * $option(-v_trip) / $option(-v_wake)}] }
+        3 - 4 {
+            if {$segment == 3} {
+                lassign [list [expr {$searched - 3.013}] 0.5 0.6 0.05 $option(-calibration)] start fast back slow threshold
+            } else {
+                lassign [list [expr {$option(-normal) + $option(-normal_start) - 0.027}] 1.5 1.9 0.1 $option(-normal)] start fast back slow threshold
+                set holds $option(-hold)
+                set hold [lindex $holds [expr {$ramp_index % [llength $holds]}]]
+                if {$option(-never)} { set threshold 1e3 }
+            }
+            if {$ramp_seen < 0 || !$option(-slow)} {
+                set ramp_value [expr {$start + $fast * $ramp_index}]
+            } elseif {$ramp_index == $ramp_seen + 1} {
+                set ramp_value [expr {$ramp_value - $back}]
+            } else {
+                set ramp_value [expr {$ramp_value + $slow}]
+            }
+            set difference $ramp_value
+            set decision [expr {$difference < $threshold}]
+            if {$option(-start_low) && $segment == 4 && $ramp_index == 0} { set decision 0 }
+            if {!$decision && $ramp_seen < 0} { set ramp_seen $ramp_index }
+            incr ramp_index
+            incr firing_index
+            return [list $difference $hold $decision]
+        }
+    }
+    incr firing_index
+    return [list $difference $hold [expr {$difference < $option(-calibration)}]]
+}
+
+# ROWS
 set handle [open $out_path w]
 set dec 0
+set difference 0.0
+set hold 0.0
 set rows [expr {int($t_end / $step)}]
 for {set row 0} {$row <= $rows} {incr row} {
     set t [expr {$row * $step}]
     set phase [expr {$t - floor($t)}]
-    set cycle_start [expr {floor($t - 0.5) + 0.5}]
-    set perturbation [expr {$cycle_start < $t_ramp ? 0.0 : -4e-3 + 0.2e-3 * ($cycle_start - $t_ramp)}]
-    set x [expr {$phase >= 0.5 ? $vref + 1e-3 * $option(-shift) + $perturbation : $vref}]
-    set inn $vref
-    set ph_cmp [expr {$phase >= 0.625 && $phase < 0.875 ? $vdd : 0.0}]
-    if {$phase == 0.625} {
-        set dec [expr {($x - $inn < 1e-3 * $option(-offset)) && !$option(-start_low)}]
+    set segment [segment_at $t]
+    set running [expr {$t >= 80.0 && $segment < 5}]
+    if {$running && $phase == 0.25} {
+        lassign [next_firing $segment] difference hold decision
     }
-    set ready [expr {$option(-ready) eq "yes" && $t >= 72.0}]
+    if {$running && $phase == 0.625} { set dec $decision }
+    set vdd [expr {$t < 92.2 ? $option(-v_wake) : $option(-v_trip)}]
+    set inn [expr {$vref + 1e-3 * ($running && $phase >= 0.5 ? $hold - $option(-step) : $hold)}]
+    set x [expr {$running && $phase >= 0.5 ? $inn + 1e-3 * $difference : 0.0}]
+    set ph_rst [expr {$running && $phase >= 0.5 ? 0.0 : $vdd}]
+    set ph_cmp [expr {$running && $phase >= 0.625 && $phase < 0.875 ? $vdd : 0.0}]
+    set ready [expr {$option(-ready) eq "yes" && $t >= $t_ready}]
+    set vref_now [expr {$segment == 5 && $option(-unsettled) ? $vref + 2e-5 * ($t - 170.25) : $vref}]
 
     set magnitude [expr {abs($option(-code))}]
-    set values [list $vdd [expr {$t >= $t_ramp ? 1 : 0}] [expr {$ready ? $vdd : 0.0}] $ph_cmp \
-        [expr {$dec ? $vdd : 0.0}] $x $inn $vref [expr {$option(-code) > 0 ? $vdd : 0.0}]]
+    set values [list $vdd $segment [expr {$ready ? $vdd : 0.0}] $ph_rst $ph_cmp \
+        [expr {$dec ? $vdd : 0.0}] $x $inn $vref_now [expr {$option(-code) > 0 ? $vdd : 0.0}]]
     foreach weight {16 8 4 2 1} {
         lappend values [expr {$magnitude & $weight ? $vdd : 0.0}]
     }
     set line {}
     foreach value $values {
-        append line [format " %.6e %.6e" [expr {$t * 1e-6}] $value]
+        append line [format " %.9e %.9e" [expr {$t * 1e-6}] $value]
     }
     if {$option(-garble) && $row == 50} { set line [lrange $line 0 end-1] }
     puts $handle $line
