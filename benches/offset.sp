@@ -46,9 +46,11 @@ Cw_dec dec 0 10f
 * per volt at X. Each ramp rises fast until the first cycle in which DEC is
 * low, then steps back by more than one fast step and rises slowly through
 * the threshold again. The calibration ramp starts about 3 mV below the
-* resting X - INN and the normal one about 18 mV below.
+* resting X - INN and rises 0.5 mV, then 0.05 mV, a cycle. The normal one
+* starts about 22 mV below and rises 1.5 mV, then 0.1 mV, a cycle, so it
+* finds a threshold up to 12 mV either side of the resting X - INN.
 .param cal_start=-0.345 cal_fast=0.0575e6 cal_back=0.092 cal_slow=0.00575e6
-.param normal_start=-2.07 normal_fast=0.1725e6 normal_back=0.299 normal_slow=0.0115e6
+.param normal_start=-2.53 normal_fast=0.1725e6 normal_back=0.299 normal_slow=0.0115e6
 Vwindow_cal window_cal 0 PWL(0 0 {t_cal} 0 {t_cal + 1n} 1 {t_normal} 1 {t_normal + 1n} 0)
 Vwindow_normal window_normal 0 PWL(0 0 {t_normal} 0 {t_normal + 1n} 1 {t_pause} 1 {t_pause + 1n} 0)
 Vmove_normal move_normal 0 PWL(0 0 {t_normal + 3u} 0 {t_normal + 3u + 1n} 1)

@@ -9,21 +9,26 @@ XMP2 gnd1 PH_RSTB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 
 XMP3 resetgnd CAL gnd1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 XMN2 resetgnd PH_RSTB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 XMN3 resetgnd CAL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
-XMN4 X resetgnd VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, 5 ns into C_X at ss, least injection
+XMN4 X resetgnd VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; as MN7, so X takes a like charge in both modes
 
 * X TO VREF IN CALIBRATION
 XMP4 ref1 PH_RSTB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 XMP5 resetref CALB ref1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 XMN5 resetref PH_RSTB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 XMN6 resetref CALB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
-XMN7 X resetref VREF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; same as MN4, X comes back to VREF by itself
+XMN7 X resetref VREF VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; twice a minimum device, so its dummy can be half
 
-* VREF DUMMY
-* The dummy opens with the normal-mode reset, so VREF takes a like charge
-* when PH_RST opens in either mode. Both its ends sit on VREF, because a far
-* side on a capacitor of its own discharged in the wait and pulled VREF down
-* by 6.6 mV at the first normal cycle.
-XMN8 VREF resetgnd VREF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; copy of MN7
+* VREF DUMMIES
+* Each switch on VREF has a dummy of half its size, with both ends on VREF,
+* that closes as the switch opens. VREF then takes no charge when the hold
+* opens, and does not sit low through the evaluation. A dip there raised VREF
+* by about half of it through the reset phase, where INN samples it.
+XMP11 refb resetref VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+XMN15 refb resetref VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+XMN16 VREF refb VREF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; half of MN7
+XMP12 holdb resethold VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+XMN17 holdb resethold VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+XMN8 VREF holdb VREF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; half of MN11
 
 * HOLD OF VREF ON INN
 * The spare NOR input is grounded so that the INN switch opens with the X switches.
@@ -31,7 +36,7 @@ XMP6 hold1 PH_RSTB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12
 XMP7 resethold VSS hold1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 XMN9 resethold PH_RSTB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 XMN10 resethold VSS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, matches the NOR load
-XMN11 INN resethold VREF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; same as MN7
+XMN11 INN resethold VREF VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; as MN7, so INN and X take a like charge
 XCH INN VSS sky130_fd_pr__cap_mim_m3_1 W=21.5 L=21.5 ; 0.94 pF, with the 60 fF gate equal to C_X
 
 * C_A PLATE DRIVER
@@ -39,8 +44,8 @@ XMP8 platen PH_STEP VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.1
 XMP9 platen CALB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 XMN12 platen PH_STEP step1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 XMN13 step1 CALB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
-XMP10 plate platen VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; 85 fF effective, settles in 2 ns at ss
-XMN14 plate platen VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+XMP10 plate platen VDD VDD sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3 ; 85 fF effective, settles in 2 ns at ss
+XMN14 plate platen VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; minimum
 
 * C_A, 9 UNITS
 * Unit instances in this cell are typed out by tools/units.tcl.
