@@ -5,9 +5,9 @@ atimon offset: search on the real reference, then the comparator threshold in bo
 * 1 final code in the calibration connection at the wake supply, from 87.2
 * 2 supply moves to v_trip over 2 us, from 92.2
 * 3 ramp of X in the calibration connection, from 96.2
-* 4 normal connection, ramp of X, from 122.2
+* 4 normal connection from the clock fall at 122, ramp of X
 * 5 clock stopped with PH_RST closed, so VREF settles, from 170.25
-.param t_wake=2.2u t_rest=87.2u t_move=92.2u t_cal=96.2u t_normal=122.2u t_pause=170.25u t_end=190.25u
+.param t_wake=2.2u t_rest=87.2u t_move=92.2u t_cal=96.2u t_normal=122u t_pause=170.25u t_end=190.25u
 .param v_trip=1.62
 
 Vsupply vdd 0 PWL(0 {vdd} {t_move} {vdd} {t_move + 2u} {v_trip})
@@ -53,7 +53,7 @@ Cw_dec dec 0 10f
 .param normal_start=-2.53 normal_fast=0.1725e6 normal_back=0.299 normal_slow=0.0115e6
 Vwindow_cal window_cal 0 PWL(0 0 {t_cal} 0 {t_cal + 1n} 1 {t_normal} 1 {t_normal + 1n} 0)
 Vwindow_normal window_normal 0 PWL(0 0 {t_normal} 0 {t_normal + 1n} 1 {t_pause} 1 {t_pause + 1n} 0)
-Vmove_normal move_normal 0 PWL(0 0 {t_normal + 3u} 0 {t_normal + 3u + 1n} 1)
+Vmove_normal move_normal 0 PWL(0 0 {t_normal + 3.2u} 0 {t_normal + 3.2u + 1n} 1 {t_pause} 1 {t_pause + 1n} 0)
 Bslope_cal 0 ramp_cal I = 1u * v(window_cal) * (cal_fast * (1 - v(u_seen_cal)) + cal_slow * v(u_seen_cal))
 Cramp_cal ramp_cal 0 1u
 Rramp_cal ramp_cal 0 1e12
@@ -66,14 +66,16 @@ Bplate plate 0 V = (v(window_cal) * (cal_start + v(ramp_cal) - cal_back * v(u_se
 Xperturb x plate sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 
 * FIRST LOW DECISION OF EACH RAMP
-* DEC is sampled on the falling clock edge, as the logic samples it.
-Awindows [window_cal window_normal] [d_window_cal d_window_normal] to_digital_unit
+* DEC is sampled on the falling clock edge, as the logic samples it. The
+* normal ramp is armed only once it moves, three cycles after the change of
+* connection.
+Awindows [window_cal move_normal] [d_window_cal d_move_normal] to_digital_unit
 .model to_digital_unit adc_bridge(in_low=0.5 in_high=0.5)
 Aclock_invert d_clk d_clkb invert
 Adec_invert d_dec d_decb invert
 .model invert d_inverter(rise_delay=1n fall_delay=1n)
 Alow_cal [d_decb d_window_cal] d_low_cal and_gate
-Alow_normal [d_decb d_window_normal] d_low_normal and_gate
+Alow_normal [d_decb d_move_normal] d_low_normal and_gate
 .model and_gate d_and(rise_delay=1n fall_delay=1n)
 Anext_cal [d_low_cal d_seen_cal] d_next_cal or_gate
 Anext_normal [d_low_normal d_seen_normal] d_next_normal or_gate
@@ -87,7 +89,7 @@ Aseen_bridge [d_seen_cal d_seen_normal] [u_seen_cal u_seen_normal] to_unit
 
 * CALIBRATION LOGIC IN ICARUS
 * The divider keeps its calibration connection until t_normal, after the
-* logic has left it.
+* logic has left it. CAL falls on a falling clock edge, as the logic moves it.
 Ain [gclk en pd dec] [d_clk d_en d_pd d_dec] to_digital
 .model to_digital adc_bridge(in_low=0.6 in_high=0.6)
 Alogic [d_clk d_en d_pd d_dec] [d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_half d_cal d_run d_ready d_flag] null calibration

@@ -21,7 +21,7 @@ array set option [lrange $argv 1 end]
 
 # SEGMENTS (us), as in benches/offset.sp
 set t_ready 87.0
-set starts {0.0 87.2 92.2 96.2 122.2 170.25}
+set starts {0.0 87.2 92.2 96.2 122.0 170.25}
 set t_end [expr {170.25 + $option(-pause)}]
 set step 0.125
 set vref 0.142
