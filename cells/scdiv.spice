@@ -40,12 +40,16 @@ XMN11 INN resethold VREF VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.
 XCH INN VSS sky130_fd_pr__cap_mim_m3_1 W=21.5 L=21.5 ; 0.94 pF, with the 60 fF gate equal to C_X
 
 * C_A PLATE DRIVER
-XMP8 platen PH_STEP VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
-XMP9 platen CALB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
-XMN12 platen PH_STEP step1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
-XMN13 step1 CALB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
-XMP10 plate platen VDD VDD sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3 ; 85 fF effective, settles in 2 ns at ss
-XMN14 plate platen VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; minimum
+* The plate sits at VDD through every evaluation in both connections, and at
+* VSS only while X is reset in normal mode. With the plate on VSS in
+* calibration, the normal-mode threshold sat 0.25 mV below the calibration
+* one at tt and 0.22 mV below at ss_cold.
+XMP8 plate1 PH_STEP VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+XMP9 platen CAL plate1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+XMN12 platen PH_STEP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+XMN13 platen CAL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+XMP10 plate platen VDD VDD sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3 ; holds the plate through the kick, 0.05 ns into C_A
+XMN14 plate platen VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; half of XMP10
 
 * C_A, 9 UNITS
 * Unit instances in this cell are typed out by tools/units.tcl.
