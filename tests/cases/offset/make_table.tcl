@@ -1,14 +1,16 @@
 #!/usr/bin/env tclsh
 # tclsh make_table.tcl OUT.csv ?option value ...?
 # Writes an offset-bench table of an ideal comparator at eight rows per clock
-# cycle: DEC is 1 while X - INN is below -calibration (mV) in the calibration
-# connection and below -normal in the normal one. The search left X - INN at
-# -shift plus -injection at rest, -injection being X - INN at zero shift.
-# Each ramp moves X - INN as the bench does: fast until DEC is first low, then
-# back and slowly up. INN takes its value before PH_RST falls and drops by
-# -step (mV) when the hold switch opens. The ramps start off the grid of the thresholds, so each
-# threshold is read to within 0.03 mV. In the normal connection INN sits -hold (mV, a list
-# taken in turn, one value a firing) above the settled VREF.
+# cycle, for the cases of tests/offset_test.tcl, which writes each table into
+# build/tests/offset through tests/harness.tcl. DEC is 1 while X - INN is below
+# -calibration (mV) in the calibration connection and below -normal in the
+# normal one. The search left X - INN at -shift plus -injection at rest,
+# -injection being X - INN at zero shift. Each ramp moves X - INN as the bench
+# does: fast until DEC is first low, then back and slowly up. The ramps start
+# off the grid of the thresholds, so each threshold is read to within 0.03 mV.
+# In the normal connection INN sits -hold (mV, a list taken in turn, one value
+# a firing) above the settled VREF before PH_RST falls, and drops by -step
+# (mV) when the hold switch opens.
 
 array set option {
     -calibration 2.7 -normal 3.0 -shift 2.0 -injection 0.4 -hold 0.15 -step 0.3
