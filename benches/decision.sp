@@ -29,6 +29,16 @@ CH INN 0 1p
 XCMP VDD 0 INP INN CLKC OUTP OUTN strongarm
 XLAT VDD 0 OUTP OUTN Q QB srlatch
 
+* LOAD OF Q
+* DEC in the macro drives one input each of these four kit gates
+* (build/atimon_cal_gates.spice) and carries the 10 fF wire estimate of
+* cells/atimon.spice. The other inputs are tied so that each gate switches.
+XLMUX 0 Q VDD 0 0 VDD VDD LMUX sky130_fd_sc_hd__mux2_1
+XLXNOR Q 0 0 0 VDD VDD LXNOR sky130_fd_sc_hd__xnor2_1
+XLXOR Q 0 0 0 VDD VDD LXOR sky130_fd_sc_hd__xor2_1
+XLNAND Q VDD 0 0 VDD VDD LNAND sky130_fd_sc_hd__nand2_1
+CWDEC Q 0 10f
+
 .control
 set num_threads=1
 option reltol=1e-4
@@ -46,6 +56,16 @@ meas tran tclk2 when v(clkc)=$&half rise=2 > /dev/null
 meas tran tclk3 when v(clkc)=$&half rise=3 > /dev/null
 meas tran tq2 when v(q)=$&half rise=1 from=200n > /dev/null
 meas tran tq3 when v(q)=$&half fall=1 from=400n > /dev/null
+
+* DP AND DN
+* lowest voltage of the pair's drains over the run; below about -0.3 V their
+* junctions conduct
+meas tran dpmin min v(xcmp.dp) > /dev/null
+meas tran dnmin min v(xcmp.dn) > /dev/null
+let dpdn_min_v = dpmin
+if dnmin < dpmin
+  let dpdn_min_v = dnmin
+end
 
 * DECISIONS
 meas tran q1 find v(q) at=240n > /dev/null
@@ -66,6 +86,7 @@ end
 echo "tdec_rise_ns = $&tdec_rise_ns"
 echo "tdec_fall_ns = $&tdec_fall_ns"
 echo "tdec_ns = $&tdec_ns"
+echo "dpdn_min_v = $&dpdn_min_v"
 .endc
 
 .end

@@ -1,0 +1,330 @@
+# strongarm: PMOS-input StrongARM comparator, drawn from the kit's generators.
+# Devices stand in rows with vertical gates. A row's gates reach a channel of
+# metal2 tracks on one side of it and its sources and drains a channel on the
+# other side, and neighbouring rows share a channel; a device reaches its
+# tracks by straight metal1 stubs and via1. Nets that appear in several
+# channels are joined by vertical metal3 trunks. Metal1 is only vertical,
+# metal2 only horizontal and metal3 only vertical. Placed and wired by
+# explicit coordinates in um; writes build/gds/strongarm.gds.
+drc off
+snap internal
+
+# HELPERS (um on the 5 nm grid)
+proc u {value} { return [expr {round($value * 200.0)}] }
+proc rect {layer x1 y1 x2 y2} {
+    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    paint $layer
+}
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+# contact from a ring's local interconnect (0.33 wide) up to metal1
+proc mcon {x y} {
+    rect locali [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+proc pin {name layer x y {port 1}} {
+    box values [u [expr {$x - 0.1}]] [u [expr {$y - 0.1}]] [u [expr {$x + 0.1}]] [u [expr {$y + 0.1}]]
+    label $name c $layer
+    if {$port} { port make }
+}
+
+# Tap ring: a diffusion strip with its contact row and local interconnect.
+proc ring {diff cont x1 y1 x2 y2} {
+    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 0.41}] $x1 [expr {$y2 - 0.41}] $x2 $y2 \
+                           $x1 $y1 [expr {$x1 + 0.41}] $y2 [expr {$x2 - 0.41}] $y1 $x2 $y2] {
+        rect $diff $a $b $c $d
+        rect locali [expr {$a + 0.04}] [expr {$b + 0.04}] [expr {$c - 0.04}] [expr {$d - 0.04}]
+        rect $cont [expr {$a + 0.12}] [expr {$b + 0.12}] [expr {$c - 0.12}] [expr {$d - 0.12}]
+    }
+}
+
+# DEVICES
+# Generated cells are cached by type, width, length and side of the gate
+# contact. With the contact on top only, the channel of a generated device
+# spans y from -W/2+s to W/2+s (s = -0.155 for nfet, -0.18 for pfet), and with
+# it at the bottom only, the mirror image.
+proc device {type w l flip} {
+    global cells
+    set key $type,$w,$l,$flip
+    if {![info exists cells($key)]} {
+        set cells($key) [magic::gencell_makecell sky130::sky130_fd_pr__$type \
+            w $w l $l nf 1 topc [expr {!$flip}] botc $flip guard 0]
+    }
+    return $cells($key)
+}
+
+# fet NAME TYPE W L X ROW LEFT RIGHT GATE. In a row with a top line (rowtop)
+# the diffusion tops sit on it, the gate goes up to the row's gate channel
+# (chanof(gROW)) and the sources and drains down to its other channel
+# (chanof(sROW)). In a row with a bottom line (rowbot) the diffusion bottoms
+# sit on it, the gate goes down and the sources and drains up.
+proc fet {name type w l x row left right gate} {
+    global rowtop rowbot chanof
+    set s [expr {[string match n* $type] ? 0.155 : 0.18}]
+    set flip [info exists rowbot($row)]
+    if {$flip} {
+        set bot $rowbot($row)
+        set yc [expr {$bot + $w / 2.0 - $s}]
+        set ygate [expr {$bot - 0.2}]
+        set ysd [expr {$bot + $w - 0.05}]
+        set gdir down; set sddir up
+    } else {
+        set top $rowtop($row)
+        set yc [expr {$top - $w / 2.0 + $s}]
+        set ygate [expr {$top + 0.2}]
+        set ysd [expr {$top - $w + 0.05}]
+        set gdir up; set sddir down
+    }
+    box values 0 0 0 0
+    getcell [device $type $w $l $flip] child 0 0 parent [u $x] [u $yc]
+    identify $name
+    set gchan $chanof(g$row); set schan $chanof(s$row)
+    track $gchan $gate $x
+    stub $x $ygate $gchan $gate $gdir
+    set dx [expr {$l / 2.0 + 0.145}]
+    foreach side [list -1 1] net [list $left $right] {
+        set xs [expr {$x + $side * $dx}]
+        track $schan $net $xs
+        stub $xs $ysd $schan $net $sddir
+    }
+}
+
+# Tracks: each channel lists its nets from top to bottom, 0.2 wide at a 0.6 pitch.
+proc channel {name top nets} {
+    global trackY
+    set i 0
+    foreach net $nets {
+        # "-" keeps an empty slot
+        if {$net ne "-"} { set trackY($name,$net) [expr {$top - 0.6 * $i}] }
+        incr i
+    }
+}
+proc track {chan net x} {
+    global span trackY
+    if {![info exists trackY($chan,$net)]} { error "no track for $net in $chan" }
+    if {![info exists span($chan,$net)]} { set span($chan,$net) [list $x $x]; return }
+    lassign $span($chan,$net) a b
+    set span($chan,$net) [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+}
+proc stub {x y chan net dir} {
+    global trackY vias reach
+    set yt $trackY($chan,$net)
+    lappend vias($chan,$net) $x
+    # a matched net's stub runs on to its partner's track, so both cross the same tracks
+    set ye $yt
+    if {[info exists reach($chan,$net,$dir)]} { set ye $reach($chan,$net,$dir) }
+    rect metal1 [expr {$x - 0.115}] [expr {min($y, $ye, $yt)}] [expr {$x + 0.115}] [expr {max($y, $ye, $yt)}]
+    via1 $x $yt
+}
+# deep CHAN NETS DIR: the stubs of these nets that run in direction DIR all
+# reach the farthest of their tracks
+proc deep {chan nets dir} {
+    global trackY reach
+    set ys {}
+    foreach net $nets { lappend ys $trackY($chan,$net) }
+    set y [expr {$dir eq "up" ? [tcl::mathfunc::max {*}$ys] : [tcl::mathfunc::min {*}$ys]}]
+    foreach net $nets { set reach($chan,$net,$dir) $y }
+}
+proc draw_tracks {} {
+    global span trackY
+    foreach key [array names span] {
+        lassign $span($key) a b
+        set y $trackY($key)
+        rect metal2 [expr {$a - 0.16}] [expr {$y - 0.1}] [expr {$b + 0.16}] [expr {$y + 0.1}]
+    }
+}
+# A trunk joins the tracks of one net in the given channels, shield tracks
+# (NET:2, NET:3, ...) included; it returns its extent.
+proc trunk {net x chans {extent {}}} {
+    global trackY vias
+    set ys {}
+    foreach chan $chans {
+        foreach key [array names trackY $chan,*] {
+            set name [lindex [split $key ,] 1]
+            if {$name ne $net && ![string match $net:* $name]} continue
+            track $chan $name $x
+            via2 $x $trackY($key)
+            # a via1 pad close by is joined to the via2 pad in full, leaving no notch
+            if {[info exists vias($key)]} {
+                foreach xv $vias($key) {
+                    if {abs($xv - $x) < 0.8} {
+                        set y $trackY($key)
+                        rect metal2 [expr {min($xv - 0.16, $x - 0.2)}] [expr {$y - 0.2}] [expr {max($xv + 0.16, $x + 0.2)}] [expr {$y + 0.2}]
+                    }
+                }
+            }
+            lappend ys $trackY($key)
+        }
+    }
+    set ys [lsort -real $ys]
+    # at least 0.8 long, for the minimum metal3 area
+    set low [expr {min([lindex $ys 0] - 0.2, [lindex $ys end] - 0.6)}]
+    set high [expr {[lindex $ys end] + 0.2}]
+    if {$extent ne ""} { lassign $extent low high }
+    rect metal3 [expr {$x - 0.2}] $low [expr {$x + 0.2}] $high
+    return [list $low $high]
+}
+# The trunks of a matched pair cover the same height.
+proc trunkpair {a xa b xb chans} {
+    lassign [trunk $a $xa $chans] la ha
+    lassign [trunk $b $xb $chans] lb hb
+    set ext [list [expr {min($la, $lb)}] [expr {max($ha, $hb)}]]
+    trunk $a $xa $chans $ext
+    trunk $b $xb $chans $ext
+}
+
+# Matched tracks and the supply tracks beside them span the same x range,
+# symmetric about x = 0 and set by the signal nets alone.
+proc match {chan nets} {
+    global span
+    set m 0
+    foreach net $nets {
+        if {[regexp {^(VDD|VSS)} $net]} continue
+        lassign $span($chan,$net) a b
+        set m [expr {max($m, abs($a), abs($b))}]
+    }
+    foreach net $nets { track $chan $net [expr {-$m}]; track $chan $net $m }
+}
+
+load strongarm -silent
+
+# FLOORPLAN
+# From the top: gate channel gP1, the pair row P1 (gates up), channel C1 that
+# P1's drains share with the sources and drains of the latch PMOS row P2
+# (gates down), channel C2 that P2's gates share with the drains of the NMOS
+# row N1 (gates down; its OUTP and OUTN reach tracks of their own below
+# P2's, joined by the trunks), and N1's gate channel gN1. P1 and P2 stand in one
+# n-well inside an n-tap ring, N1 inside a substrate ring. The centre line
+# x = 0 is the axis of symmetry of every matched group. DP and DN run straight
+# from the pair to the latch PMOS in metal1. In each channel the two nets of a
+# matched pair have empty slots beside them and tracks of one supply as their
+# next neighbours (side by side, OUTP and OUTN coupled 9.6 fF; with supply
+# tracks right beside them their load stayed as large), and their stubs cross
+# the same tracks.
+set rowtop(P1) 0.0
+set rowbot(P2) -18.7
+set rowbot(N1) -34.6
+array set chanof {gP1 gP1 sP1 C1 sP2 C1 gP2 C2 sN1 C2 gN1 gN1}
+channel gP1 3.9 {CLKC CLKB VDD INP INN VDD:2}
+channel C1 -6.7 {CLKB CLKBD TAIL VDD - DP - DN - VDD:2 - OUTP - OUTN - VDD:3}
+channel C2 -19.5 {VDD - OUTN - OUTP - VDD:4 VSS:2 - DP - DN - VSS:3 - OUTP:2 - OUTN:2 - VSS CLKB CLKBD}
+channel gN1 -35.4 {VSS:2 - OUTN - OUTP - VSS CLKBD CLKB CLKC}
+deep gP1 {INP INN} up
+deep C1 {DP DN} down
+deep C1 {DP DN} up
+deep C1 {OUTP OUTN} up
+deep C2 {OUTN OUTP} down
+deep C2 {OUTP:2 OUTN:2} up
+deep C2 {DP DN} up
+deep gN1 {OUTN OUTP} down
+
+# INPUT PAIR: dummy A B dummy B A dummy, units of 6/1. M1 is A, M2 is B.
+# A's drains face B's drains, and the other strips of A and of B each face a
+# dummy, so DP and DN (and in P2 OUTP and OUTN) have like neighbours.
+set p 2.0
+fet XD1 pfet_01v8 6 1 -6.0 P1 VDD VDD VDD
+fet XM1a pfet_01v8 6 1 -4.0 P1 TAIL DP INP
+fet XM2a pfet_01v8 6 1 -2.0 P1 DN TAIL INN
+fet XD0 pfet_01v8 6 1 0.0 P1 VDD VDD VDD
+fet XM2b pfet_01v8 6 1 2.0 P1 TAIL DN INN
+fet XM1b pfet_01v8 6 1 4.0 P1 DP TAIL INP
+fet XD2 pfet_01v8 6 1 6.0 P1 VDD VDD VDD
+# tail and clock PMOS beside the pair
+fet XMT pfet_01v8 5 0.15 8.4 P1 VDD TAIL CLKB
+fet XMCKP pfet_01v8 1.68 0.15 9.6 P1 VDD CLKB CLKC
+fet XMDP pfet_01v8 0.84 0.15 10.8 P1 VDD CLKBD CLKC
+
+# LATCH PMOS: the same plan in units of 2.5/0.5 low-vt, under the pair with
+# their DP and DN strips in line with the pair's. M3 is A, M4 is B. The
+# dummies stand as far from OUTP as from OUTN.
+fet XD3 pfet_01v8_lvt 2.5 0.5 -6.0 P2 VDD:3 VDD:3 VDD
+fet XM3a pfet_01v8_lvt 2.5 0.5 -3.75 P2 OUTP DP OUTN
+fet XM4a pfet_01v8_lvt 2.5 0.5 -2.25 P2 DN OUTN OUTP
+fet XD7 pfet_01v8_lvt 2.5 0.5 0.0 P2 VDD:3 VDD:3 VDD
+fet XM4b pfet_01v8_lvt 2.5 0.5 2.25 P2 OUTN DN OUTP
+fet XM3b pfet_01v8_lvt 2.5 0.5 3.75 P2 DP OUTP OUTN
+fet XD4 pfet_01v8_lvt 2.5 0.5 6.0 P2 VDD:3 VDD:3 VDD
+
+# NMOS ROW: dummy A B MR3 MR1 MR2 MR4 B A dummy, then the clock NMOS.
+# M5 is A, M6 is B, low-vt units of 1/1; the resets sit at the centre.
+fet XD5 nfet_01v8_lvt 1 1 -7.6 N1 VSS VSS VSS
+fet XM5a nfet_01v8_lvt 1 1 -5.6 N1 VSS OUTP:2 OUTN
+fet XM6a nfet_01v8_lvt 1 1 -3.6 N1 OUTN:2 VSS OUTP
+fet XMR3 nfet_01v8 0.42 0.15 -2.0 N1 OUTP:2 VSS CLKB
+fet XMR1 nfet_01v8 2 0.5 -0.8 N1 VSS DP CLKBD
+fet XMR2 nfet_01v8 2 0.5 0.8 N1 DN VSS CLKBD
+fet XMR4 nfet_01v8 0.42 0.15 2.0 N1 VSS OUTN:2 CLKB
+fet XM6b nfet_01v8_lvt 1 1 3.6 N1 VSS OUTN:2 OUTP
+fet XM5b nfet_01v8_lvt 1 1 5.6 N1 OUTP:2 VSS OUTN
+fet XD6 nfet_01v8_lvt 1 1 7.6 N1 VSS VSS VSS
+fet XMCKN nfet_01v8 0.84 0.15 10.0 N1 VSS CLKB CLKC
+fet XMDN nfet_01v8 0.42 1 11.6 N1 VSS CLKBD CLKC
+
+# TRUNKS (metal3), matched nets mirrored about x = 0. The DP and DN trunks
+# stand between A and B, where the layout below them is the same on both
+# sides; the OUTP and OUTN trunks stand outside the rows. Inside, at x = -1
+# and 1, they left -5.6 mV of offset at tt on the extracted cell of an
+# earlier sizing, and outside +1.4 mV.
+trunkpair DP -3.0 DN 3.0 {C1 C2}
+trunkpair OUTP -9.2 OUTN 9.2 {C1 C2 gN1}
+trunk CLKB 13.4 {gP1 C1 C2 gN1}
+trunk CLKBD 14.2 {C1 C2 gN1}
+trunk CLKC 15.0 {gP1 gN1}
+trunk VDD -11.0 {gP1 C1 C2}
+trunk VSS -12.0 {C2 gN1}
+# INP and INN are wired in gP1 alone; their ports get short trunks of their own.
+trunk INP -8.0 {gP1}
+trunk INN 8.0 {gP1}
+
+# equal spans for matched tracks and the supply tracks beside them
+match gP1 {INP INN VDD VDD:2}
+match C1 {DP DN OUTP OUTN VDD VDD:2 VDD:3}
+match C2 {OUTN OUTP DP DN OUTP:2 OUTN:2 VDD VDD:4 VSS:2 VSS:3 VSS}
+match gN1 {OUTN OUTP VSS VSS:2}
+
+draw_tracks
+
+# WELL AND RINGS
+# n-well over both PMOS rows with an n-tap ring on VDD; substrate ring on VSS.
+# Channel C2 lies across the facing sides of the two rings.
+set px1 -13.2; set px2 16.0
+set py1 -19.9; set py2 4.6
+rect nwell [expr {$px1 - 0.3}] [expr {$py1 - 0.3}] [expr {$px2 + 0.3}] [expr {$py2 + 0.3}]
+ring nsubdiff nsubdiffcont $px1 $py1 $px2 $py2
+set nx1 -13.2; set nx2 16.0
+set ny1 -41.6; set ny2 -20.6
+ring psubdiff psubdiffcont $nx1 $ny1 $nx2 $ny2
+# ring ties: metal1 from the ring to the VDD and VSS trunks' tracks
+mcon -12.6 [expr {$py2 - 0.205}]
+rect metal1 -12.72 $trackY(gP1,VDD) -12.48 [expr {$py2 - 0.205}]
+via1 -12.6 $trackY(gP1,VDD)
+track gP1 VDD -12.6
+mcon -12.6 [expr {$ny1 + 0.205}]
+rect metal1 -12.72 [expr {$ny1 + 0.205}] -12.48 $trackY(gN1,VSS)
+via1 -12.6 $trackY(gN1,VSS)
+track gN1 VSS -12.6
+draw_tracks
+
+# PORTS on metal3, and the inner nets named for probes
+pin VDD metal3 -11.0 $trackY(gP1,VDD)
+pin VSS metal3 -12.0 $trackY(gN1,VSS)
+pin INP metal3 -8.0 $trackY(gP1,INP)
+pin INN metal3 8.0 $trackY(gP1,INN)
+pin CLKC metal3 15.0 $trackY(gP1,CLKC)
+pin OUTP metal3 -9.2 $trackY(C2,OUTP)
+pin OUTN metal3 9.2 $trackY(C2,OUTN)
+pin DP metal3 -3.0 $trackY(C1,DP) 0
+pin DN metal3 3.0 $trackY(C1,DN) 0
+pin TAIL metal2 0.0 $trackY(C1,TAIL) 0
+
+gds write build/gds/strongarm.gds
+quit -noprompt
