@@ -129,7 +129,7 @@ XCB61 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCB62 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCB63 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 
-* C_B FINE, 14 UNITS
+* C_B FINE, 11 UNITS
 * One unit moves k by about 1 %, or the trip point by about 16 mV.
 XCF0 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCF1 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
@@ -142,9 +142,6 @@ XCF7 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCF8 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCF9 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCF10 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-XCF11 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-XCF12 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-XCF13 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 
 * WIRE LOADS
 CWX X VSS 10f
