@@ -121,3 +121,32 @@ The power run set the length of CI
 Kit cells had no junctions
   The clock gate, the buffers and the synthesised logic came from the kit's SPICE netlists, which carry no junction areas. They are now simulated from the kit's layouts, extracted, and the average current at tt rose from 1.51 µA to 1.98 µA and the power-down current from 12.1 nA to 20.3 nA.
   Run: power at tt before and after (runs/power).
+
+DP and DN below VSS (mended)
+  At tt the pair's drains fell to about −0.2 V while MR1 and MR2 released, and then to −0.77 V while TAIL rose from 1.06 V to 1.59 V in about 100 ps, as the drain share of the pair's channel charge (24 µm² of gate) landed on a few femtofarads. A slower tail alone (0.6/1) still gave −0.32 V to −0.52 V and 31 ns decisions. MR1 and MR2 now take a delayed reset clock (CLKBD, through a long NMOS), so they hold DP and DN at VSS until the channel has formed. The extracted comparator's lowest DP and DN voltage is −0.158 V at ff_hot and 85 °C, the worst corner. The schematic reaches −0.227 V there.
+  Run: decision at every corner at 0 °C and 85 °C, schematic and extracted (signoff sim and signoff run signoff/strongarm.toml).
+
+The offset at ff_hot came from the latch NMOS, not the pair's beta
+  The kit draws only threshold mismatch (delvto), so a beta term gets no weight in any sampled run. A threshold shift on one device at a time showed that the latch NMOS M5 and M6 (1/0.5) reached the input with a sensitivity of 0.98 at ff_hot, 9.9 mV of the 10.3 mV estimated there. They are now low-threshold devices of 2/1, the tail is 5 µm instead of 6, and the latch PMOS are 5/0.5. The delayed reset adds a term of about 3.3 mV at ff_hot. The comparator's own offset sigma over 30 samples is 3.66 mV at tt, 2.56 mV at ss_cold and 4.63 mV at ff_hot extracted, and 5.35 mV at ff_hot on the schematic.
+  Run: cmpoffset with 10 and 30 mismatch samples at tt, ss_cold and ff_hot, schematic and extracted, and a threshold or width shift on one device at a time in a copy of that bench (not committed).
+
+The drawn comparator's wiring doubled its decision time at ss_cold
+  With the first latch sizes the drawn cell took about twice the schematic's decision time at ss_cold. The latch PMOS are now 5/0.5 and the latch NMOS low-threshold, and the extracted cell decides in 8.96 ns at ss_cold and 0 °C with the latch loaded by the logic's gates.
+  Run: decision at ss_cold at 0 °C and 85 °C, extracted.
+
+The comparator's systematic offset followed its output wiring
+  The latch outputs moved the offset by about 7 mV per femtofarad of imbalance. OUTP and OUTN now have equal and symmetric track spans, matching neighbours, equal trunk heights and mirrored trunk positions, with a dummy at the centre of each ABBA row. The extracted cell's nominal offset is +1.38 mV at tt, +0.28 mV at ss_cold and +1.97 mV at ff_hot and 85 °C.
+  Run: cmpoffset at nominal devices, extracted.
+
+Trim DAC layout
+  - Magic refused a via4 stacked on the unit's own via3 (136 errors). The via4 now sits on a metal4 tab beside the plate.
+  - Strap ends and the via4 under the BN stub broke the 1.6 µm metal5 spacing. They were moved.
+  - A BP track beside the bit 0 and half tracks added about 7 fF to bit 0, about half of its weight. The BP or BN track now runs at the column's edge with the VSS track beside it.
+  - The BN metal5 bus over the bit buses coupled 10.9 fF to bit 0. It now runs over the bottom dummy row.
+  - Bit 1 units beside the series block coupled 0.56 fF into X, and the step from code 15 to 16 was −0.51 LSB. The strips now point away from the X route and the loads and spares stand beside the block, which gives −0.09 LSB.
+  - The BN bus beside the bit 0 bus made bit 0 0.15 mV heavy at 1.4 V. The bus order is now BN, BP, VSS, then the bits.
+  Run: trim_block at tt, ss_cold and ff_hot, extracted (signoff run signoff/trimdac.toml), and step decks of the extracted DAC at tt and 1.4 V (not committed).
+
+The drawn blocks moved the divider ratio by 3%
+  The extracted trim DAC puts about 9 fF between X and each bridge node, in parallel with the series units, and the extracted comparator adds its input wiring to X. The ratio k fell from 0.0888 to 0.0860 at tt, which raised the trip point by about 30 mV. C_B now has 75 units instead of 78.
+  Run: ratio at tt, schematic and extracted, before and after.
