@@ -112,9 +112,13 @@ spread: all layout
 slice: all layout
 	$(SIGNOFF) sim $(CONFIG) slice --corner tt --samples 0 -j 1
 
+PYTHON_EXE ?= python3
 MONITOR_CSV ?= $(firstword $(wildcard build/signoff/atimon.sim.monitor/spec/monitor/tt*/monitor.csv))
 
-plots:
+plots: layout
+	for cell in strongarm srlatch trimdac; do \
+	    $(PYTHON_EXE) tools/gds_png.py build/gds/$$cell.gds doc/plots/layout_$$cell.png 700 || exit 1; \
+	done
 	tclsh tools/plot.tcl refsweep runs/refsweep/refsweep.csv doc/plots/vref_temperature.png
 	test -n "$(MONITOR_CSV)" || { echo "plots: run make tt first"; exit 1; }
 	tclsh tools/plot.tcl monitor $(MONITOR_CSV) doc/plots/monitor_tt.png

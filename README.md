@@ -65,13 +65,17 @@ The project is judged by `signoff`, the sign-off command installed on the chip m
 |---|---|
 | `make` | compiles the logic for the co-simulation and synthesises it to sky130_fd_sc_hd gates in build/ |
 | `make tt` | runs the whole monitor once at tt and 27 °C (`signoff sim signoff/atimon.toml monitor --corner tt`, no mismatch samples) |
-| `make test` | CI's tests: lint, the logic testbench, the measurement tests, then `signoff run signoff/atimon.toml` |
+| `make layout` | draws the comparator, its latch and the trim DAC in Magic from the kit's generators into build/gds/ |
+| `make test` | CI's tests: lint, the logic testbench, the measurement tests, the layouts, then `signoff run` on every configuration in signoff/ |
 | `make refsweep` | sweeps the reference over ss, tt and ff at 0, 27 and 85 °C into runs/refsweep/ |
 | `make corners` | runs the whole monitor at ss_cold (1.4 V) and ff_hot (1.95 V), each at 0 °C and 85 °C, four runs at a time (`CORNERS=` and `TEMPS=` narrow it) |
+| `make crossings` | runs the decision, trim and refstart benches at the seven crossings of signoff/crossings.toml, and the whole monitor at four of them, into runs/crossings/ |
+| `make spread` | runs the whole monitor on 30 mismatch samples at tt, ss_cold and ff_hot at reltol = 1e-4, with each block's own mismatch runs, into runs/spread/ (`SPREAD_SAMPLES=` and `OFFSET_SAMPLES=` change the counts) |
+| `make kitcells` | rewrites signoff/include/kitcells.toml, the kit cells that are simulated from their layouts |
 | `make slice` | times ten cycles of the whole circuit with the logic as gates |
-| `make plots` | redraws the datasheet curves from runs/refsweep and the last tt monitor run |
+| `make plots` | redraws the datasheet curves from runs/refsweep and the last tt monitor run, and the layout plots from build/gds |
 
-`.ci/run` installs what is missing, builds from source and runs `make test`. It needs ngspice 45, Icarus Verilog 13, Yosys with read_slang, Verilator, tclsh with tcllib, the sky130A PDK in `$PDK_ROOT`, and `signoff`. `make plots` also needs ImageMagick.
+`.ci/run` installs what is missing, builds from source and runs `make test`. It needs ngspice 45, Icarus Verilog 13, Yosys with read_slang, Verilator, Magic, Netgen, KLayout, tclsh with tcllib, the sky130A PDK in `$PDK_ROOT`, and `signoff`. `make plots` also needs ImageMagick and the klayout Python module in `$PYTHON_EXE`.
 
 ## Run times
 
@@ -102,10 +106,11 @@ Each time above is one reading and not a bound: in the runs made while building,
 | Folder | Contents |
 |---|---|
 | cells/ | one block per file, hand-written SPICE (unit capacitor instances typed out by tools/units.tcl), and the top level cells/atimon.spice |
+| layout/ | one Magic script per drawn cell: strongarm, srlatch and trimdac |
 | rtl/ | the calibration logic |
 | benches/ | ngspice decks, one per transistor row, the solver settings that the loop decks include, and the co-simulation pins |
-| tools/ | synthesis, gate netlist, measurement and sweep scripts in Tcl |
+| tools/ | synthesis, gate netlist, measurement, sweep and table scripts in Tcl, and the layout plotter in Python (the klayout module has no Tcl binding) |
 | tests/ | the logic testbench, measurement tests and their generated cases |
 | runs/ | recorded sweeps with the run that made them |
 | doc/ | datasheet, design review, design failures, plots |
-| signoff/ | configuration, the locked limits and the pending list |
+| signoff/ | configurations (the whole macro, the two drawn blocks, the crossings), the locked limits, the shared cell lists and the pending list |
