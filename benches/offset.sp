@@ -5,9 +5,9 @@ atimon offset: search on the real reference, then the comparator threshold in bo
 * 1 final code in the calibration connection at the wake supply, from 87.2
 * 2 supply moves to v_trip over 2 us, from 92.2
 * 3 ramp of X in the calibration connection, from 96.2
-* 4 normal connection from the clock fall at 122, ramp of X
-* 5 clock stopped with PH_RST closed, so VREF settles, from 170.25
-.param t_wake=2.2u t_rest=87.2u t_move=92.2u t_cal=96.2u t_normal=122u t_pause=170.25u t_end=190.25u
+* 4 normal connection from the clock fall at 144, ramp of X
+* 5 clock stopped with PH_RST closed, so VREF settles, from 192.25
+.param t_wake=2.2u t_rest=87.2u t_move=92.2u t_cal=96.2u t_normal=144u t_pause=192.25u t_end=212.25u
 .param v_trip=1.62
 
 Vsupply vdd 0 PWL(0 {vdd} {t_move} {vdd} {t_move + 2u} {v_trip})
@@ -45,11 +45,11 @@ Cw_dec dec 0 10f
 * One unit capacitor steps X with PH_STEP by a plate voltage p, about 8.7 mV
 * per volt at X. Each ramp rises fast until the first cycle in which DEC is
 * low, then steps back by more than one fast step and rises slowly through
-* the threshold again. The calibration ramp starts about 3 mV below the
-* resting X - INN and rises 0.5 mV, then 0.05 mV, a cycle. The normal one
-* starts about 22 mV below and rises 1.5 mV, then 0.1 mV, a cycle, so it
-* finds a threshold up to 12 mV either side of the resting X - INN.
-.param cal_start=-0.345 cal_fast=0.0575e6 cal_back=0.092 cal_slow=0.00575e6
+* the threshold again. Both start about 22 mV below the resting X - INN and
+* rise 1.5 mV, then 0.1 mV, a cycle, so each finds a threshold up to 12 mV
+* either side of it. The comparator's offset at ff_hot changed by more than
+* 3 mV between the wake at 1.95 V and v_trip, beyond a narrower ramp.
+.param cal_start=-2.53 cal_fast=0.1725e6 cal_back=0.299 cal_slow=0.0115e6
 .param normal_start=-2.53 normal_fast=0.1725e6 normal_back=0.299 normal_slow=0.0115e6
 Vwindow_cal window_cal 0 PWL(0 0 {t_cal} 0 {t_cal + 1n} 1 {t_normal} 1 {t_normal + 1n} 0)
 Vwindow_normal window_normal 0 PWL(0 0 {t_normal} 0 {t_normal + 1n} 1 {t_pause} 1 {t_pause + 1n} 0)

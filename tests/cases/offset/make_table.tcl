@@ -7,7 +7,7 @@
 # normal one. The search left X - INN at -shift plus -injection at rest,
 # -injection being X - INN at zero shift. Each ramp moves X - INN as the bench
 # does: fast until DEC is first low, then back and slowly up. The ramps start
-# off the grid of the thresholds, so each threshold is read to within 0.03 mV.
+# off the grid of the thresholds, so each threshold is read to within 0.05 mV.
 # In the normal connection INN sits -hold (mV, a list taken in turn, one value
 # a firing) above the settled VREF before PH_RST falls, and drops by -step
 # (mV) when the hold switch opens.
@@ -23,8 +23,8 @@ array set option [lrange $argv 1 end]
 
 # SEGMENTS (us), as in benches/offset.sp
 set t_ready 87.0
-set starts {0.0 87.2 92.2 96.2 122.0 170.25}
-set t_end [expr {170.25 + $option(-pause)}]
+set starts {0.0 87.2 92.2 96.2 144.0 192.25}
+set t_end [expr {192.25 + $option(-pause)}]
 set step 0.125
 set vref 0.142
 
@@ -58,7 +58,7 @@ proc next_firing {segment} {
         2 { set difference [expr {$searched * $option(-v_trip) / $option(-v_wake)}] }
         3 - 4 {
             if {$segment == 3} {
-                lassign [list [expr {$searched - 3.013}] 0.5 0.6 0.05 $option(-calibration)] start fast back slow threshold
+                lassign [list [expr {$searched - 22.013}] 1.5 1.9 0.1 $option(-calibration)] start fast back slow threshold
             } else {
                 lassign [list [expr {$option(-normal) + $option(-normal_start) - 0.027}] 1.5 1.9 0.1 $option(-normal)] start fast back slow threshold
                 set holds $option(-hold)
@@ -106,7 +106,7 @@ for {set row 0} {$row <= $rows} {incr row} {
     set ph_rst [expr {$running && $phase >= 0.5 ? 0.0 : $vdd}]
     set ph_cmp [expr {$running && $phase >= 0.625 && $phase < 0.875 ? $vdd : 0.0}]
     set ready [expr {$option(-ready) eq "yes" && $t >= $t_ready}]
-    set vref_now [expr {$segment == 5 && $option(-unsettled) ? $vref + 2e-5 * ($t - 170.25) : $vref}]
+    set vref_now [expr {$segment == 5 && $option(-unsettled) ? $vref + 2e-5 * ($t - 192.25) : $vref}]
 
     set magnitude [expr {abs($option(-code))}]
     set values [list $vdd $segment [expr {$ready ? $vdd : 0.0}] $ph_rst $ph_cmp \
