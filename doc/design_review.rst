@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below come from hand calculation on the plan before any block was designed (DR1 to DR10), from a reading of the fixed plan (DR11 to DR14), and from a later reading of the plan and the specification (R2-1, R2-2). None of them was simulated when it was found. Each row names the circuit, logic or bench that answers it in this tree.
+The findings below come from hand calculation on the plan before any block was designed (DR1 to DR10), from a reading of the fixed plan (DR11 to DR14), and from a later reading of the plan and the specification (R2-1, R2-2). None of them was simulated when it was found. The third and fourth readings (R3-P1 to R3-P5, R4-1 to R4-5) were also done by hand, on the plan and the first circuit. The cases R3-1 to R3-12 come from a reading of the first circuit's netlists and waveforms at tt and ss_cold and from each block's shortest bench at seven crossings, so they were simulated. Each row names the circuit, logic or bench that answers it in this tree.
 
 .. list-table::
    :header-rows: 1
@@ -92,3 +92,113 @@ The findings below come from hand calculation on the plan before any block was d
      - serious
      - READY rises on the same clock edge that loads the first normal decision into FLAG.
      - logic testbench (FLAG checked at READY on both sides of the trip), the project's row ready_flag_valid on the monitor at every corner (ss_cold wakes at 1.40 V, where READY and FLAG rise together at 87.0 µs in the CI run of commit 32dd7b1, schematic), measurement tests with FLAG one cycle late after READY
+   * - R3-1
+     - The residual was taken from calibration-connection decisions, while the normal-mode threshold differed by 0.22 mV at tt and 1.46 mV at ss_cold.
+     - serious
+     - The offset bench wakes with the search in the loop, then moves VDD to 1.62 V and ramps X in both connections. C_A's plate now sits at VDD through every evaluation in both connections, which took the gap from −0.41 mV to +0.03 mV at tt and from −0.33 mV to +0.01 mV at ss_cold (the tail state and X's settling were ruled out first). The residual in the normal connection now also carries the comparator's offset change between the wake supply and 1.62 V, which the search cannot see, and residual_offset is missed (signoff/pending).
+     - offset bench ``residual_mv`` and ``mode_gap_mv`` at every corner, residual_offset on 10 samples at tt, ss_cold and ff_hot
+   * - R3-2
+     - When PH_RST closed, the comparator's TAIL still sat near 1.15 V, and VREF stepped by +1.5 mV at tt. The VREF dummy MN8 took about twice MN7's share of channel charge.
+     - serious
+     - The in-phase VREF dummy was replaced by anti-phase dummies of half the size of each switch on VREF, and the X, INN and VREF switches are 0.84 µm. VREF now steps +0.71 mV at tt when PH_RST closes and is back within 0.06 mV when the hold opens. INN still sits about 1.3 mV above VREF when the hold closes, because the comparator's TAIL is left high, which no row sees yet.
+     - offset bench ``vref_hold_mv``, the project's row vref_hold at every corner
+   * - R3-3
+     - The plan's contributors explained 16.9 mV of the 24 mV trip sigma at tt, and the ss_cold trip sat 17 mV lower than its VREF explained.
+     - serious
+     - Each contributor is measured from its block's own mismatch run by ``make spread`` (runs/spread). VREF was the largest term (0.97 mV, 10.8 mV at VDD, over 30 refstart samples at tt), so M1 and M2 have twice the width (0.68 mV, 7.6 mV at VDD). The divider ratio's term is 0.045%, about 0.7 mV at VDD over ten samples, not the 7.3 mV that the plan computed from a mismatch figure ten times the kit's model (Design failures). The ss_cold shift comes from the divider: k is 0.0886 at tt, 0.0896 at ss_cold and 0.0872 at ff_hot on the drawn blocks, because the cap corner moves the MIM units but not the gate, junction and wiring capacitance on X, so a high cap corner raises k by 1.1% and lowers the trip by about 18 mV. The first of the three attempts toward 13.5 mV is the reference's area. The full 30-sample spread has not been run on this circuit (signoff/pending).
+     - ``make spread`` (runs/spread), trip_sigma and trip_spread (stretch rows)
+   * - R3-4
+     - The comparator's raw offset had a sigma of 7.5 mV at tt and 17 mV at ff_hot.
+     - serious
+     - A threshold shift on one device at a time showed the latch NMOS M5 and M6 as the largest term at ff_hot (9.9 mV of 10.3 mV). The kit draws no beta mismatch, so the beta term weighs nothing in a sampled run. M5 and M6 are now low-threshold 2/1, the tail 5 µm. The comparator alone has an offset sigma of 3.66 mV at tt, 2.56 mV at ss_cold and 4.63 mV at ff_hot over 30 samples, extracted (5.35 mV at ff_hot on the schematic, listed).
+     - raw_offset at every corner, decision_time at ss_cold at 0 °C and 85 °C, supply_current
+   * - R3-5
+     - The shift is a fraction of VDD, so a code set at a wake of 1.95 V leaves 17% of the raw offset at the trip, and the worst landed sample put the trip outside ±5% with its residual met.
+     - serious
+     - The offset bench prints ``scaling_mv`` beside the residual. The bound of 81 mV on the nominal trip error plus the 4σ offset scaling has not been run with the worst-offset seed (signoff/pending).
+     - offset bench ``scaling_mv``, runs/spread
+   * - R3-6
+     - DP and DN dipped to −0.82 V at tt about 0.8 ns after CLKC rose, every cycle.
+     - serious
+     - The drain share of the pair's channel charge landed on DP and DN after MR1 and MR2 had released. MR1 and MR2 now take a delayed reset clock and hold DP and DN at VSS until the channel has formed. The lowest DP and DN voltage is −0.158 V on the extracted comparator (ff_hot, 85 °C).
+     - decision bench ``dpdn_min_v``, the project's row dpdn_floor at every corner
+   * - R3-7
+     - The latch output was unloaded in the decision bench. 12 fF moved the ss_cold decision from 5.07 ns to 5.47 ns.
+     - minor
+     - Q drives the four gates that DEC drives in the synthesised logic (mux2_1, xnor2_1, xor2_1, nand2_1), extracted, and the 10 fF wire estimate. The loaded schematic decides in 4.62 ns at ss_cold and 0 °C, the extracted cell in 8.96 ns.
+     - decision_time at every corner and temperature
+   * - R3-8
+     - The clock gate, the buffers and the synthesised logic had no junction areas, so the power rows and the clock edges were optimistic by an unmeasured amount.
+     - serious
+     - Every kit cell that the cells, benches and logic use is simulated from the kit's layout, extracted (``parasitics = "c"``, listed by tools/kitcells.tcl). The average current at tt rose from 1.51 µA to 1.98 µA and the power-down current from 12.1 nA to 20.3 nA.
+     - power at tt before and after (runs/power), supply_current and powerdown_current
+   * - R3-9
+     - One offset sample read −6.5 mV to −9.1 mV at the default tolerance.
+     - minor
+     - At tt, seed 1, the residual read 1.557 mV at reltol = 1e-4 and 0.014 mV at the default, a move of about 4 mV at the comparator input. The offset and decision decks set reltol = 1e-4 themselves. The monitor keeps the default for its run time, and its trip point at tt moved by the amount given under Design failures between the two tolerances.
+     - offset at one seed at the default tolerance and at reltol = 1e-4
+   * - R3-10
+     - CI took 39 and 41 minutes, with the 1234 s power run ending last.
+     - serious
+     - The power run's normal-mode window is 20 cycles instead of 100, which read 0.47% lower. Every configuration runs in ``make test``, the small ones beside the whole macro.
+     - runs/power, the CI log's closing time
+   * - R3-11
+     - The normal-mode ramp of the offset bench did not have to cross the threshold by a known margin.
+     - minor
+     - Each ramp of the offset bench starts about 22 mV below the rest point, finds the flip at 1.5 mV per cycle, steps back and crosses again at 0.1 mV per cycle. The script fails when DEC never changes on a ramp, is already low at its start, or the normal ramp starts less than 10 mV below its threshold.
+     - measurement tests of the offset script
+   * - R3-12
+     - At fs, 1.4 V and 0 °C with res and cap high the reference carried 5.67 nA and settled in 125.4 µs, and startup_us counted only cycles to READY.
+     - serious
+     - M3 is W = 25, 18.3 nA there, settling in 47.4 µs with the whole wait load. N_WAIT is 72 cycles, 1.5 times that. startup_us is the later of READY and VREF within 0.5 mV of its settled value. No boost was needed.
+     - reference_startup and startup at fs_1v4_cold_rchigh in signoff/crossings.toml, ``make crossings`` (runs/crossings)
+   * - R3-P1
+     - The divider ratio's mismatch was budgeted 2.5 times too small, from 2.8%/√(W·L) per unit.
+     - serious
+     - Measured instead. The kit's model gives 0.47%/√(W·L), and the ratio's sigma is 0.045% over ten samples at tt, so the unit size stays.
+     - ratio bench with mismatch samples, ``make spread``
+   * - R3-P2
+     - A current-limiting tail could not reach 3 mV and would break decision_time.
+     - serious
+     - No current-limiting tail was needed. The largest term was the latch NMOS threshold, which area and a low-threshold device served (R3-4).
+     - decision_time at ss_cold at 0 °C and 85 °C, raw_offset at every corner
+   * - R3-P3
+     - The noise tool and refnoise integrated different quantities.
+     - serious
+     - Not built in this tree. The noise tool and the refnoise integration to 100·f_P stand in signoff/pending.
+     - none yet
+   * - R3-P4
+     - The spread was quoted from 8 samples, whose 95% interval of sigma is 0.66 to 2.03 times the estimate.
+     - serious
+     - ``make spread`` runs 30 samples at tt, ss_cold and ff_hot at reltol = 1e-4 and prints sigma with its chi-square interval.
+     - ``make spread`` (runs/spread), measurement tests of tools/spread.tcl
+   * - R3-P5
+     - CI would move further past 30 minutes with the layout checks and two analog configurations.
+     - serious
+     - As R3-10.
+     - the CI log's closing time
+   * - R4-1
+     - The gap between the two connections (1.46 mV at ss_cold) added to a quantisation error of ±½ LSB puts the residual between 0.34 mV and 2.58 mV.
+     - serious
+     - The gap's cause was removed (R3-1). Over ten samples the gap stays within −0.13 mV to +0.07 mV at every corner, held as the project's row mode_gap. The residual is still missed, for the offset's supply dependence and the drawn DAC's larger LSB (signoff/pending).
+     - ``mode_gap_mv`` and residual_offset at every corner on every sample
+   * - R4-2
+     - startup_us read 84.8 µs while VREF was still 6.4 mV short at fs, 1.4 V and 0 °C.
+     - serious
+     - As R3-12. The fs crossing's VREF settles at 49.3 µs after EN and READY rises at 80.8 µs.
+     - startup at every corner and at fs_1v4_cold_rchigh
+   * - R4-3
+     - A boost enabled by RUN low would also run in power-down.
+     - serious if chosen
+     - No boost is used. M3 carries the start-up current itself.
+     - powerdown_current, reference_startup
+   * - R4-4
+     - A 1.95 V wake at ss and 0 °C leaves 19.3% of the offset at the trip, so a −20 mV sample trips at 1.530 V.
+     - serious
+     - Not run yet, as R3-5 (signoff/pending).
+     - runs/spread
+   * - R4-5
+     - Area alone cannot bring the offset sigma to 5 mV at ff_hot within the current and kick budgets.
+     - serious
+     - As R3-4. The pair keeps its area, so its kick on C_H is unchanged (47.8 mV on 1 pF in the decision bench). The drawn comparator and latch draw about 0.58 µA at 1 MS/s, over their 0.25 µA share, which stands in signoff/pending.
+     - raw_offset at every corner, supply_current, decision_time at ss_cold at 0 °C and 85 °C

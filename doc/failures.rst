@@ -73,7 +73,7 @@ Gate-level logic gained wait counts
 
 Search and ramp disagreed in the offset bench
   One mismatch sample at ff_hot searched as if the offset were about −10 mV and then read the comparator as if it were below −13.4 mV, so the ramp found no flip point. The same run at reltol=1e-4 gives a raw offset of −15.0 mV, a code of −5 and a residual of 0.1 mV. The offset bench now runs at reltol=1e-4. The monitor keeps the default to stay within its run-time budget, so its trip points may carry an error of the same kind, which has not been measured.
-  Run: offset with ten mismatch samples at ff_hot, at default tolerances and at reltol=1e-4.
+  Run: offset with ten mismatch samples at ff_hot, at default tolerances and at reltol=1e-4. Later, at tt with seed 1, the residual read 1.557 mV at reltol=1e-4 and 0.014 mV at the default, so the default moves it by about 4 mV.
 
 A switch in front of the hold capacitor made the comparator read INN high
   The first offset bench ramped the comparator's reference input, with a switch between C_H and the comparator to keep the ramp off INN. That switch isolated INN while the tail turned on, so the kick of the input pair moved INN alone and the comparator read it tens of millivolts high. INN now keeps its own hold capacitor, as in the macro, and the bench moves X by stepping one unit capacitor instead (atimon, Departures from the plan).
@@ -94,6 +94,22 @@ VREF dummy on a capacitor of its own
   The dummy beside the X-to-VREF switch had its far side on a 0.2 pF capacitor. That capacitor discharged during the wait, and at the first normal cycle it pulled VREF down by 6.6 mV, just as INN sampled it for the first decision loaded into FLAG. Both ends of the dummy are now on VREF.
   Run: a whole-circuit deck with the calibration logic; which deck, and the corner, were not recorded.
 
+
+C_A's plate on VSS in calibration
+  The normal-connection threshold sat 0.41 mV at tt and 0.33 mV at ss_cold below the calibration one. C_A's plate now stays at VDD through every evaluation in both connections, resting at VSS only while X is reset in normal mode, and the gap is +0.03 mV and +0.01 mV. The mechanism was not isolated. The tail's state at firing and X's settling were ruled out by a trial in which X rested near k·VDD.
+  Run: offset at tt and ss_cold after each step, schematic.
+
+VREF dummy in phase with the switches
+  The dummy that closed with the normal-mode reset held VREF 0.8 mV to 1.0 mV low through the evaluation. The reference lifted it again in the reset phase, so INN was held 0.28 mV (tt) and 0.45 mV (ss_cold) high. Each switch on VREF now has an anti-phase dummy of half its size, and INN is held within 0.06 mV.
+  Run: offset at tt and ss_cold, schematic.
+
+Calibration ramp too narrow at ff_hot
+  The offset moved by more than 3 mV between the wake at 1.95 V and 1.62 V, so one ff_hot sample was already below the start of a ±3 mV calibration ramp and the bench failed. Both ramps now span ±12 mV about the rest point.
+  Run: offset with ten samples at ff_hot, schematic.
+
+The comparator's offset moves with the supply
+  With the residual taken at 1.62 V in the normal connection, the search's code set at the wake supply no longer cancels the offset. With the first comparator one ff_hot sample calibrated at −18.1 mV at 1.95 V and read −9.9 mV at 1.62 V. The tail pulls the pair's sources to VDD, so every device's share of the offset changes with VDD. A tail that holds the pair's current against VDD is the remedy that the plan names, and it is not built yet.
+  Run: offset with ten samples at tt, ss_cold and ff_hot, schematic, first comparator.
 
 Closing corners and mismatch
 ----------------------------
