@@ -1,7 +1,7 @@
 atimon datasheet
 ================
 
-atimon watches the supply that it runs from and raises FLAG while VDD is below its trip point of 1.62 V. It samples VDD once per cycle of a 1 MHz clock and calibrates its own comparator offset each time it wakes. Every figure below is from the schematic with estimated wire loads, and names the run that made it. Nothing is drawn or extracted yet, and the real-number model is not built.
+atimon watches the supply that it runs from and raises FLAG while VDD is below its trip point of 1.62 V. It samples VDD once per cycle of a 1 MHz clock and calibrates its own comparator offset each time it wakes. The comparator, its output latch and the trim DAC are drawn and simulated from their extracted layouts, and the other blocks from their schematics with estimated wire loads. Each figure below names the run that made it and its view. The real-number model is not built yet.
 
 Pins
 ----
@@ -39,7 +39,7 @@ Operation
 
 Each sample takes one clock period. While CLK is low the divider node X is reset and the hold capacitor on the comparator's reference input is connected to VREF. After the rising edge the divider capacitor steps from VSS to VDD, X settles, and the comparator fires after the settling delay of phasegen, 24.6 ns to 38.9 ns over the corners (schematic, from a deck of phasegen alone run while building, not committed). The latched decision is taken on the falling edge.
 
-Wake-up takes 85 clock cycles from EN rising with PD low:
+Wake-up takes 81 clock cycles from EN rising with PD low:
 
 .. list-table::
    :header-rows: 1
@@ -48,8 +48,8 @@ Wake-up takes 85 clock cycles from EN rising with PD low:
      - Step
    * - 2
      - reset synchroniser
-   * - 76
-     - wait with X and INN on VREF while the reference settles (N_WAIT)
+   * - 72
+     - wait with X and INN on VREF while the reference settles (N_WAIT, 1.5 times its slowest settling of 47.4 µs, at fs, 1.4 V and 0 °C)
    * - 1
      - sign cycle at zero shift
    * - 5
@@ -150,7 +150,38 @@ VREF over temperature at 1.8 V for the three process corners, from ``make refswe
 
 The whole macro at tt: wake at 1.8 V, hold at 1.80 V, ramp from 1.75 V at 1 mV per clock until three clocks after FLAG sets, then 1.40 V. Drawn by ``make plots`` from the tt monitor run of ``make tt`` on a clone of commit 32dd7b1 (schematic).
 
+Layout
+------
+
+.. image:: plots/layout_strongarm.png
+
+The comparator (29.8 µm by 46.6 µm). The input pair, the latch PMOS and the latch NMOS each form a common-centroid ABBA row with dummies, the PMOS sit in an n-well ring and the NMOS in a substrate ring.
+
+.. image:: plots/layout_trimdac.png
+
+The trim DAC (111.4 µm by 96.2 µm). 2 µm MIM units in a 13 by 12 grid inside a ring of dummy units, with the series units to X at the centre, and the plate drivers in a row below.
+
+.. image:: plots/layout_srlatch.png
+
+The output latch (13.4 µm by 18.5 µm), mirror-symmetric so that both comparator outputs see the same load.
+
 Area
 ----
 
-The blocks are not drawn yet, so no area is given.
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area
+     - View
+   * - strongarm
+     - 1389 µm²
+     - extracted
+   * - srlatch
+     - 248 µm²
+     - extracted
+   * - trimdac
+     - 10717 µm²
+     - extracted
+
+The areas are ``CELL.area_um2`` from ``signoff run`` of signoff/strongarm.toml and signoff/trimdac.toml in the CI run named under Figures. The reference, divider, phase generator and logic are not drawn, and their area is not estimated yet.

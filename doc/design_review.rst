@@ -135,7 +135,7 @@ The findings below come from hand calculation on the plan before any block was d
    * - R3-9
      - One offset sample read −6.5 mV to −9.1 mV at the default tolerance.
      - minor
-     - At tt, seed 1, the residual read 1.557 mV at reltol = 1e-4 and 0.014 mV at the default, a move of about 4 mV at the comparator input. The offset and decision decks set reltol = 1e-4 themselves. The monitor keeps the default for its run time, and its trip point at tt moved by the amount given under Design failures between the two tolerances.
+     - At tt, seed 1, the residual read 1.557 mV at reltol = 1e-4 and 0.014 mV at the default, a move of about 4 mV at the comparator input. The offset and decision decks set reltol = 1e-4 themselves. The monitor keeps the default for its run time. Its nominal trip point at tt read 1.6185 V at both tolerances, on the ramp's 1 mV steps.
      - offset at one seed at the default tolerance and at reltol = 1e-4
    * - R3-10
      - CI took 39 and 41 minutes, with the 1234 s power run ending last.

@@ -73,7 +73,7 @@ Gate-level logic gained wait counts
 
 Search and ramp disagreed in the offset bench
   One mismatch sample at ff_hot searched as if the offset were about −10 mV and then read the comparator as if it were below −13.4 mV, so the ramp found no flip point. The same run at reltol=1e-4 gives a raw offset of −15.0 mV, a code of −5 and a residual of 0.1 mV. The offset bench now runs at reltol=1e-4. The monitor keeps the default to stay within its run-time budget, so its trip points may carry an error of the same kind, which has not been measured.
-  Run: offset with ten mismatch samples at ff_hot, at default tolerances and at reltol=1e-4. Later, at tt with seed 1, the residual read 1.557 mV at reltol=1e-4 and 0.014 mV at the default, so the default moves it by about 4 mV.
+  Run: offset with ten mismatch samples at ff_hot, at default tolerances and at reltol=1e-4. Later, at tt with seed 1, the residual read 1.557 mV at reltol=1e-4 and 0.014 mV at the default, so the default moves it by about 4 mV. The monitor at nominal devices read a trip point of 1.6185 V at tt at both tolerances (signoff sim, 629 s of CPU at reltol=1e-4 against 315 s), so it stays at the default.
 
 A switch in front of the hold capacitor made the comparator read INN high
   The first offset bench ramped the comparator's reference input, with a switch between C_H and the comparator to keep the ramp off INN. That switch isolated INN while the tail turned on, so the kick of the input pair moved INN alone and the comparator read it tens of millivolts high. INN now keeps its own hold capacitor, as in the macro, and the bench moves X by stepping one unit capacitor instead (atimon, Departures from the plan).

@@ -99,6 +99,9 @@ Each time above is one reading and not a bound: in the runs made while building,
 - M3 of the reference is the kit's native nfet_03v3_nvt. The specification asks for nfet_01v8 and nfet_01v8_lvt, but an nfet_01v8_lvt of 400 µm with its gate on its source passed only 23 pA at ss and 0 °C and 1.0 nA at tt in refstart (schematic, a run made while building; Design failures, Reference), so start-up could not reach 8 nA at ss and 0 °C. This stands in signoff/pending.
 - The trim DAC takes HALF from the logic in place of CAL, because the half-LSB plate must stay still in the sign cycle, which is a calibration cycle.
 - The offset bench steps X through one unit capacitor instead of ramping the comparator's reference input. A switch between C_H and the comparator isolated INN during the kick and made the comparator read INN tens of millivolts high (the first form of the offset bench, schematic, runs made while building; Design failures, Comparator and latch), so INN keeps its own hold capacitor and X is moved instead.
+- The offset bench holds the divider's CAL high past READY through an OR with the logic's CAL in the digital domain of the co-simulation, so that after the search it can read the comparator's threshold at 1.62 V in the calibration connection and then in the normal connection.
+- C_A's plate rests at VDD in calibration instead of VSS, and steps from VSS to VDD only in normal mode. With the plate on VSS in calibration the two connections' thresholds differed by 0.41 mV at tt (Design failures, Divider, trim DAC and phases).
+- The reference draws about 306 nA at tt instead of the 0.1 µA of the plan's current budget, because M3 must carry 18 nA at fs, 1.4 V and 0 °C to settle the wait load in 47 µs (Design failures, Closing corners and mismatch).
 - The loop decks break the solver step at each clock edge and in the window where PH_CMP rises (Design failures, Comparator and latch). The settings are in benches/loop_solver.spice, which each loop deck includes.
 
 ## Layout of the tree
