@@ -62,7 +62,7 @@ FLAG is valid from the edge that raises READY. The logic holds FLAG low and READ
 Figures
 -------
 
-Figures are from the CI run of commit 32dd7b1 (2026-12-25), read from the log that ``signoff run`` keeps of each bench at each corner, on the schematic with estimated wire loads.
+Figures are from the CI run of commit 7a03a55 (2026-12-25), read from the log that ``signoff run`` keeps of each bench at each corner. The comparator, its latch and the trim DAC are extracted, and the other blocks are schematics with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -73,12 +73,12 @@ Figures are from the CI run of commit 32dd7b1 (2026-12-25), read from the log th
      - ff_hot
      - Run
    * - Trip point, falling ramp of 1 mV per clock
-     - 1.617 V (0 °C 1.619 V, 85 °C 1.604 V)
-     - 1.574 V (85 °C 1.578 V)
-     - 1.619 V (0 °C 1.617 V)
+     - 1.619 V (0 °C 1.617 V, 85 °C 1.618 V)
+     - 1.599 V (85 °C 1.621 V)
+     - 1.643 V (0 °C 1.630 V)
      - monitor
    * - Trip point spread under mismatch, 8 samples (the ±2.5% stretch goal is missed)
-     - σ 24.0 mV, samples from 1.5705 V to 1.6325 V
+     - σ 16.0 mV, samples from 1.5865 V to 1.6335 V
      -
      -
      - monitor
@@ -87,57 +87,63 @@ Figures are from the CI run of commit 32dd7b1 (2026-12-25), read from the log th
      - 0
      - 0
      - monitor
-   * - Enable to READY with FLAG valid
-     - 84.8 µs
-     - 84.8 µs
-     - 84.8 µs
+   * - Enable to READY with FLAG valid and VREF settled
+     - 80.8 µs
+     - 80.8 µs
+     - 80.8 µs
      - monitor
    * - Calibration time (sign and magnitude cycles)
      - 6 µs
      - 6 µs
      - 6 µs
      - monitor
-   * - Comparator offset after calibration, worst of 10 samples
-     - 1.21 mV
-     - 1.22 mV
-     - 1.45 mV
+   * - Comparator offset before calibration, 10 samples, at 1.62 V
+     - σ 2.07 mV
+     - σ 2.18 mV
+     - σ 2.20 mV
+     - offset
+   * - Comparator offset after calibration, worst of 10 samples, at 1.62 V (the 2 mV limit is missed)
+     - 2.83 mV
+     - 2.89 mV
+     - 3.69 mV
      - offset
    * - Trim span at 1.4 V, smaller side
-     - 68.9 mV
-     - 69.4 mV
-     - 68.1 mV
+     - 75.7 mV
+     - 75.4 mV
+     - 75.8 mV
      - trim
-   * - Comparator decision at 5 mV
-     - 1.44 ns
-     - 5.07 ns
-     - 1.31 ns
+   * - Comparator decision at 5 mV, latch loaded by the logic
+     - 2.75 ns
+     - 8.96 ns
+     - 2.12 ns
      - decision
    * - VREF
-     - 142.9 mV
-     - 140.6 mV
+     - 143.8 mV
      - 142.2 mV
+     - 142.3 mV
      - refstart
    * - Reference start-up with the wait load
-     - 7.2 µs
-     - 49.4 µs
-     - 0.9 µs
+     - 2.8 µs
+     - 19.1 µs
+     - 0.5 µs
      - refstart
    * - Reference noise to the dominant pole, 85 °C (an estimate from .noise)
-     - 73.0 µV
-     - 67.7 µV
-     - 77.4 µV
+     - 58.5 µV
+     - 54.4 µV
+     - 61.8 µV
      - refnoise
    * - Average supply current at 1 MS/s
-     - 1.36 µA
+     - 2.40 µA
      -
      -
      - power
    * - Power-down current, clock running
-     - 12.0 nA
+     - 20.1 nA
      -
      -
      - power
 
+The slowest reference start-up is at fs, 1.4 V and 0 °C with res and cap high, 47.4 µs in the same run (signoff/crossings.toml), and sets N_WAIT.
 
 Curves
 ------
@@ -148,7 +154,7 @@ VREF over temperature at 1.8 V for the three process corners, from ``make refswe
 
 .. image:: plots/monitor_tt.png
 
-The whole macro at tt: wake at 1.8 V, hold at 1.80 V, ramp from 1.75 V at 1 mV per clock until three clocks after FLAG sets, then 1.40 V. Drawn by ``make plots`` from the tt monitor run of ``make tt`` on a clone of commit 32dd7b1 (schematic).
+The whole macro at tt: wake at 1.8 V, hold at 1.80 V, ramp from 1.75 V at 1 mV per clock until three clocks after FLAG sets, then 1.40 V. Drawn by tools/plot.tcl from the tt monitor run of the CI run of commit 7a03a55 (comparator, latch and DAC extracted, the other blocks schematic).
 
 Layout
 ------

@@ -105,12 +105,12 @@ The findings below come from hand calculation on the plan before any block was d
    * - R3-3
      - The plan's contributors explained 16.9 mV of the 24 mV trip sigma at tt, and the ss_cold trip sat 17 mV lower than its VREF explained.
      - serious
-     - Each contributor is measured from its block's own mismatch run by ``make spread`` (runs/spread). VREF was the largest term (0.97 mV, 10.8 mV at VDD, over 30 refstart samples at tt), so M1 and M2 have twice the width (0.68 mV, 7.6 mV at VDD). The divider ratio's term is 0.045%, about 0.7 mV at VDD over ten samples, not the 7.3 mV that the plan computed from a mismatch figure ten times the kit's model (Design failures). The ss_cold shift comes from the divider: k is 0.0886 at tt, 0.0896 at ss_cold and 0.0872 at ff_hot on the drawn blocks, because the cap corner moves the MIM units but not the gate, junction and wiring capacitance on X, so a high cap corner raises k by 1.1% and lowers the trip by about 18 mV. The first of the three attempts toward 13.5 mV is the reference's area. The full 30-sample spread has not been run on this circuit (signoff/pending).
+     - Each contributor is measured from its block's own mismatch run by ``make spread`` (runs/spread). VREF was the largest term (0.97 mV, 10.8 mV at VDD, over 30 refstart samples at tt), so M1 and M2 have twice the width (0.68 mV, 7.6 mV at VDD). The divider ratio's term is 0.045%, about 0.7 mV at VDD over ten samples, not the 7.3 mV that the plan computed from a mismatch figure ten times the kit's model (Design failures). The ss_cold shift comes from the divider: k is 0.0886 at tt, 0.0896 at ss_cold and 0.0872 at ff_hot on the drawn blocks, because the cap corner moves the MIM units but not the gate, junction and wiring capacitance on X, so a high cap corner raises k by 1.1% and lowers the trip by about 18 mV. The first of the three attempts toward 13.5 mV is the reference's area, after which the trip sigma over 8 samples at tt is 16.0 mV (CI run of commit 7a03a55). The full 30-sample spread has not been run on this circuit (signoff/pending).
      - ``make spread`` (runs/spread), trip_sigma and trip_spread (stretch rows)
    * - R3-4
      - The comparator's raw offset had a sigma of 7.5 mV at tt and 17 mV at ff_hot.
      - serious
-     - A threshold shift on one device at a time showed the latch NMOS M5 and M6 as the largest term at ff_hot (9.9 mV of 10.3 mV). The kit draws no beta mismatch, so the beta term weighs nothing in a sampled run. M5 and M6 are now low-threshold 2/1, the tail 5 µm. The comparator alone has an offset sigma of 3.66 mV at tt, 2.56 mV at ss_cold and 4.63 mV at ff_hot over 30 samples, extracted (5.35 mV at ff_hot on the schematic, listed).
+     - A threshold shift on one device at a time showed the latch NMOS M5 and M6 as the largest term at ff_hot (9.9 mV of 10.3 mV). The kit draws no beta mismatch, so the beta term weighs nothing in a sampled run. M5 and M6 are now low-threshold 2/1, the tail 5 µm. The comparator alone has an offset sigma of 3.66 mV at tt, 2.56 mV at ss_cold and 4.63 mV at ff_hot over 30 samples, extracted (5.35 mV at ff_hot on the schematic). In the loop, raw_offset has a sigma of 2.07 mV, 2.18 mV and 2.20 mV over ten samples (CI run of commit 7a03a55).
      - raw_offset at every corner, decision_time at ss_cold at 0 °C and 85 °C, supply_current
    * - R3-5
      - The shift is a fraction of VDD, so a code set at a wake of 1.95 V leaves 17% of the raw offset at the trip, and the worst landed sample put the trip outside ±5% with its residual met.
@@ -180,7 +180,7 @@ The findings below come from hand calculation on the plan before any block was d
    * - R4-1
      - The gap between the two connections (1.46 mV at ss_cold) added to a quantisation error of ±½ LSB puts the residual between 0.34 mV and 2.58 mV.
      - serious
-     - The gap's cause was removed (R3-1). Over ten samples the gap stays within −0.13 mV to +0.07 mV at every corner, held as the project's row mode_gap. The residual is still missed, for the offset's supply dependence and the drawn DAC's larger LSB (signoff/pending).
+     - The gap's cause was removed (R3-1). Over ten samples at each corner the gap stays within −0.128 mV to +0.056 mV (CI run of commit 7a03a55), held as the project's row mode_gap. The residual is still missed, for the offset's supply dependence and the drawn DAC's larger LSB (signoff/pending).
      - ``mode_gap_mv`` and residual_offset at every corner on every sample
    * - R4-2
      - startup_us read 84.8 µs while VREF was still 6.4 mV short at fs, 1.4 V and 0 °C.

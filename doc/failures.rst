@@ -166,3 +166,7 @@ Trim DAC layout
 The drawn blocks moved the divider ratio by 3%
   The extracted trim DAC puts about 9 fF between X and each bridge node, in parallel with the series units, and the extracted comparator adds its input wiring to X. The ratio k fell from 0.0888 to 0.0860 at tt, which raised the trip point by about 30 mV. C_B now has 75 units instead of 78.
   Run: ratio at tt, schematic and extracted, before and after.
+
+Trip spread toward 13.5 mV at tt, attempt 1
+  The spread's largest measured term was VREF (10.8 mV at VDD), so M1 and M2 of the reference were doubled in width (7.6 mV at VDD). In the same change the comparator was resized (its own offset sigma fell from 7.5 mV to about 2.1 mV in the loop) and the divider's ratio was found to contribute only about 0.7 mV. The trip sigma at tt over 8 samples went from 24.0 mV (CI run of commit 32dd7b1) to 16.0 mV (CI run of commit 7a03a55), with 3σ from 1.5636 V to 1.6599 V against the stretch goal of 1.5795 V to 1.6605 V. Eight samples give an interval of 10.6 mV to 32.6 mV at 95%, so the 30-sample run of ``make spread`` is needed before the next attempt. Attempts 2 and 3 are not made yet.
+  Run: the two CI runs named, schematic for the first and extracted comparator and DAC for the second.

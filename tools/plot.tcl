@@ -117,7 +117,7 @@ switch -- $kind {
         }
         if {[llength $supply] < 20} { fail "too few rows in $input" }
         set end [lindex $supply end-1]
-        set draw [frame "Monitor run at tt, schematic" "time (us)" "VDD (V)" \
+        set draw [frame "Monitor run at tt, comparator and DAC extracted" "time (us)" "VDD (V)" \
             0 $end 1.1 2.0 {0 50 100 150 200 250} {1.2 1.4 1.6 1.8 2.0}]
         append draw [curve $supply 0 $end 1.1 2.0 steelblue]
         append draw [curve $flag 0 $end 1.1 2.0 firebrick]

@@ -18,42 +18,49 @@ CLK --[dlclkp: EN & !PD]--> GCLK --------------> phasegen (PH_RST, PH_STEP, PH_C
 
 ## Results
 
-All figures are from the CI run of commit 32dd7b1 (`.ci/run` on a fresh clone, 2026-12-25, with an empty HOME), read from the logs that `signoff run signoff/atimon.toml` keeps of each bench at each corner, on the schematic with estimated wire loads. Nothing is drawn or extracted yet. That run met all eleven transistor rows of the table below and ended SIGNOFF OPEN; the eight rows that it failed are the model, logic-bench, reset and flow rows, which are not built yet and are on the pending list.
+All figures are from the CI run of commit 7a03a55 (`.ci/run` on a fresh clone, 2026-12-25, with an empty HOME), read from the logs that `signoff run` keeps of each bench at each corner. The comparator, its latch and the trim DAC are simulated from their extracted layouts (capacitance only), and the reference, divider and phase generator from their schematics with estimated wire loads. The view column says which view a row's own block was in. That run ended SIGNOFF OPEN for signoff/atimon.toml, with residual_offset missed and the eight model, logic and flow rows not built, all on the pending list, and SIGNOFF PASS for signoff/strongarm.toml, signoff/trimdac.toml and signoff/crossings.toml.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| function_typical, wrong decisions | 0 | 0 | | |
-| function_corners, wrong decisions (0 °C and 85 °C) | 0 | 0, 0 | 0, 0 | 0, 0 |
-| trip_point (27 °C; 0 °C and 85 °C) | 1.539 V to 1.701 V | 1.6165 V; 1.6185 V, 1.6035 V | 1.5735 V, 1.5775 V | 1.6165 V, 1.6185 V |
-| trip spread, 8 mismatch samples at tt (stretch goal 1.5795 V to 1.6605 V at 3σ; missed, pending) | | σ 24.0 mV, 3σ 1.533 V to 1.677 V | | |
-| startup | 100 µs | 84.8 µs | 84.8 µs | 84.8 µs |
-| residual_offset, 10 mismatch samples | 2 mV | 1.214 mV at worst | 1.224 mV at worst | 1.445 mV at worst |
-| raw_offset, 10 mismatch samples (reported) | | −20.4 mV to 5.5 mV, σ 7.5 mV | −8.5 mV to 5.0 mV, σ 4.1 mV | −45.5 mV to 11.9 mV, σ 17 mV |
-| trim_span | 60 mV | 68.9 mV | 69.4 mV | 68.1 mV |
-| decision_time | 10 ns | 1.44 ns | 5.07 ns | 1.31 ns |
-| reference_noise (0 °C, 85 °C) | 150 µV | 64.2 µV, 73.0 µV | 60.2 µV, 67.7 µV | 69.2 µV, 77.4 µV |
-| reference_startup | 90 µs | 7.19 µs | 49.4 µs | 0.88 µs |
-| supply_current | 3 µA | 1.36 µA | | |
-| powerdown_current | 50 nA | 12.0 nA | | |
-| ramp_start_clear, FLAG set where the ramp starts at 1.75 V (project's row; 0 °C and 85 °C) | 0 | 0, 0 | 0, 0 | 0, 0 |
-| ready_flag_valid, wrong FLAG on the edge that raises READY (project's row; 0 °C and 85 °C) | 0 | 0, 0 | 0, 0 | 0, 0 |
+| Row | Limit | View | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| function_typical, wrong decisions | 0 | schematic and extracted | 0 | | |
+| function_corners, wrong decisions (0 °C and 85 °C) | 0 | schematic and extracted | 0, 0 | 0, 0 | 0, 0 |
+| trip_point (27 °C; 0 °C and 85 °C) | 1.539 V to 1.701 V | schematic and extracted | 1.6185 V; 1.6165 V, 1.6175 V | 1.5985 V, 1.6205 V | 1.6295 V, 1.6425 V |
+| trip spread, 8 mismatch samples at tt (stretch goal 1.5795 V to 1.6605 V at 3σ, missed) | | schematic and extracted | σ 16.0 mV, 3σ 1.5636 V to 1.6599 V | | |
+| startup (0 °C and 85 °C) | 100 µs | schematic and extracted | 80.8 µs | 80.8 µs | 80.8 µs |
+| residual_offset, 10 mismatch samples (missed, pending) | 2 mV | extracted comparator and DAC | 2.834 mV worst, 4 of 10 over | 2.890 mV worst, 2 of 10 over | 3.685 mV worst, 4 of 10 over |
+| raw_offset, 10 mismatch samples (reported) | | extracted comparator | −2.63 mV to 3.54 mV, σ 2.07 mV | −1.32 mV to 5.44 mV, σ 2.18 mV | −4.81 mV to 1.12 mV, σ 2.20 mV |
+| trim_span | 60 mV | extracted DAC | 75.7 mV | 75.4 mV | 75.8 mV |
+| decision_time (0 °C, 85 °C) | 10 ns | extracted comparator and latch | 2.73 ns, 2.80 ns | 8.96 ns, 6.27 ns | 2.01 ns, 2.12 ns |
+| reference_noise (0 °C, 85 °C) | 150 µV | schematic | 53.5 µV, 58.5 µV | 50.3 µV, 54.4 µV | 55.7 µV, 61.8 µV |
+| reference_startup | 90 µs | schematic | 2.79 µs | 19.1 µs | 0.45 µs |
+| supply_current | 3 µA | schematic and extracted, kit cells from their layouts | 2.40 µA | | |
+| powerdown_current | 50 nA | schematic and extracted, kit cells from their layouts | 20.1 nA | | |
+| ramp_start_clear (project's row; 0 °C and 85 °C) | 0 | schematic and extracted | 0, 0 | 0, 0 | 0, 0 |
+| ready_flag_valid (project's row; 0 °C and 85 °C) | 0 | schematic and extracted | 0, 0 | 0, 0 | 0, 0 |
+| mode_gap, 10 samples (project's row) | ±0.2 mV | schematic and extracted | −0.128 mV to 0.020 mV | −0.093 mV to 0.056 mV | −0.113 mV to −0.025 mV |
+| vref_hold, 10 samples (project's row) | ±0.2 mV | schematic and extracted | −0.048 mV to −0.041 mV | −0.045 mV to −0.021 mV | −0.002 mV |
+| dpdn_floor (project's row; 0 °C and 85 °C) | −0.2 V or more | extracted comparator | −0.105 V, −0.135 V | −0.051 V, −0.077 V | −0.127 V, −0.158 V |
 
-The project's two rows keep two cases of the second design review (R2-1 and R2-2 in the design review): a FLAG already set where the ramp starts, and a FLAG that is not yet valid when READY rises, which the ss_cold runs test with their wake at 1.40 V. They were added after the CI run above: their figures in the table are the monitor script of this tree run on that CI run's monitor tables (schematic), and the CI run of commit 5b76519 judged both rows met on its own runs, with 0 at every corner and temperature.
+The project's rows keep cases of the design review: ramp_start_clear and ready_flag_valid (R2-1, R2-2), mode_gap (R3-1), vref_hold (R3-2) and dpdn_floor (R3-6). signoff/crossings.toml keeps the slowest start-up, at fs, 1.4 V and 0 °C with res and cap high, where the same CI run read 47.4 µs of reference start-up and 80.8 µs of start-up (R3-12).
 
-The figures that the design review asked to see, from the same run:
+The drawn blocks alone, in the same CI run:
+
+| Configuration | Row | Limit | tt (0 °C, 85 °C) | ss_cold | ff_hot | Area |
+|---|---|---|---|---|---|---|
+| signoff/strongarm.toml | decision_time | 10 ns | 2.73 ns, 2.80 ns | 8.96 ns, 6.27 ns | 2.01 ns, 2.12 ns | strongarm 1389 µm², srlatch 248 µm² |
+| signoff/trimdac.toml | trim_span | 60 mV | 71.0 mV, 70.5 mV | 71.2 mV, 70.7 mV | 70.7 mV, 70.2 mV | trimdac 10717 µm² |
+
+The trim DAC's own configuration drives it from kit buffers with the divider and the comparator's gate as kit devices (benches/trim_block.sp). Its planted layout fault (a missing via on one bit's route) was caught by LVS.
+
+Other figures from the same run:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| N_WAIT (monitor) | 76 | 76 | 76 |
-| VREF at the end of the search minus its settled value (monitor) | −0.13 mV | −0.08 mV | 0.00 mV |
-| VREF at each firing in the 1.80 V hold minus its settled value, worst (monitor) | −0.90 mV | 1.40 mV | −0.74 mV |
-| LSB at 1.4 V (trim) | 2.22 mV | 2.24 mV | 2.20 mV |
-| BP lowest and highest (trim) | −11 mV, 1.503 V | −11 mV, 1.171 V | −9 mV, 1.625 V |
-| BN lowest and highest (trim) | 0.229 V, 1.829 V | 0.201 V, 1.421 V | 0.231 V, 1.970 V |
-| VREF (refstart) | 142.9 mV | 140.6 mV | 142.2 mV |
-
-
-Rows that are not met, and parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
+| N_WAIT (monitor) | 72 | 72 | 72 |
+| VREF (refstart) | 143.8 mV | 142.2 mV | 142.3 mV |
+| Reference current (refstart) | 306 nA | 47.9 nA | 2.41 µA |
+| LSB at 1.4 V (trim, extracted DAC) | 2.44 mV | 2.43 mV | 2.45 mV |
+| BP lowest, BN highest (trim, extracted DAC) | −62 mV, 1.897 V | −45 mV, 1.470 V | −79 mV, 2.072 V |
 
 ## Sign-off
 
@@ -79,20 +86,17 @@ The project is judged by `signoff`, the sign-off command installed on the chip m
 
 ## Run times
 
-Times on this machine, one ngspice thread each. `make slice` and `make tt` were timed alone with `/usr/bin/time` on 2026-12-25, on a clone of commit 32dd7b1 right after its CI run, and their CPU time is given. The monitor, offset, power and block-bench times are the wall-clock times of each run inside the CI run of the Results section, taken from its run folders, with eight runs at a time on the 8 cores, so they are close to each run's CPU time but not the same thing.
+Times on this machine, one ngspice thread each. The run times are the wall-clock times of each run inside the CI run of the Results section, taken from its run folders, with up to eleven runs at a time on the 8 cores at its start, so they are longer than each run's CPU time. The monitor at reltol = 1e-4 was timed alone with `/usr/bin/time` on the tree of commit 7a03a55.
 
 | Run | Time |
 |---|---|
-| ten-cycle slice of the whole circuit with the logic as gates (`make slice`, the first ten cycles after wake) | 47 s of CPU |
-| one monitor run (about 270 clock cycles, logic in Icarus) | 204 s wall at ff_hot, 207 s at tt, 240 s at ss_cold, 188 s to 270 s over all 17 runs of CI; 204 s of CPU in `make tt` |
-| one offset run (152 clock cycles, logic in Icarus, reltol=1e-4) | 157 s to 170 s wall |
-| the power run (210 clock cycles, logic as gates) | 1234 s wall |
-| each block bench (trim, decision, refstart, refnoise) | 12 s wall at the most |
-| the whole CI (`.ci/run` on a fresh clone, 8 cores) | 2331 s wall clock; `signoff run` starts the power run about 18 minutes in and it runs alone for its last 20 minutes |
+| one monitor run (about 240 clock cycles, logic in Icarus) | 391 s to 440 s wall; 315 s of CPU at tt alone, 629 s of CPU at reltol = 1e-4 |
+| one offset run (212 µs, logic in Icarus, reltol = 1e-4) | 351 s to 377 s wall |
+| the power run (128 µs, logic as gates, kit cells from their layouts) | 852 s wall |
+| the three small configurations, beside the whole macro | strongarm 2 minutes, trimdac 1 minute, crossings 7 minutes of their own runs |
+| the whole CI (`.ci/run` on a fresh clone, 8 cores) | 2563 s wall clock |
 
-The power run is over the 5 minute budget that the plan sets for a whole-circuit run, because the 97 synthesised cells (build/synth.log) add about 1,270 transistors, counted from the kit's cell netlists, that ngspice evaluates at every time step. It is given 60 minutes in signoff/atimon.toml, and it keeps the whole CI at 39 minutes against the 30 minute aim.
-
-Each time above is one reading and not a bound: in the runs made while building, the slice deck took from 47 s to 97 s of CPU from one run to the next, and one `make tt` took 320 s, over the 5 minute budget of a monitor run. The power run's miss and the monitor's spread are on the pending list.
+The whole CI is over its 30 minute aim, which stands in signoff/pending. The thirty offset runs (about 180 minutes of CPU) and seventeen monitor runs (about 115 minutes) set it, not the power run, which now ends after 14 minutes.
 
 ## Departures from the plan
 
