@@ -45,7 +45,7 @@ LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
 
 layout: $(LAYOUTS)
 
-build/gds/%.gds: layout/%.tcl
+build/gds/%.gds: layout/%.tcl $(wildcard layout/lib/*.tcl)
 	mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/gds/$*.log 2>&1 || { tail -20 build/gds/$*.log; exit 1; }
 	test -s $@ || { echo "layout: $< wrote no $@"; exit 1; }
