@@ -115,7 +115,7 @@ The findings below come from hand calculation on the plan before any block was d
    * - R3-5
      - The shift is a fraction of VDD, so a code set at a wake of 1.95 V leaves 17% of the raw offset at the trip, and the worst landed sample put the trip outside ±5% with its residual met.
      - serious
-     - The offset bench prints ``scaling_mv`` beside the residual. The bound of 81 mV on the nominal trip error plus the 4σ offset scaling has not been run with the worst-offset seed (signoff/pending).
+     - The offset bench prints ``scaling_mv`` beside the residual. The comparator's in-loop offset sigma is now about 2.2 mV at every corner, and the bound of 81 mV on the nominal trip error plus the 4σ offset scaling holds at every corner and crossing, 74.7 mV at worst for a 1.95 V wake at ss and 0 °C (runs/spread/bound.md). The worst-offset seed could not be carried from the offset bench to the monitor, because the two decks draw their mismatch in a different order, so the monitor was run on ten samples of its own instead.
      - offset bench ``scaling_mv``, runs/spread
    * - R3-6
      - DP and DN dipped to −0.82 V at tt about 0.8 ns after CLKC rose, every cycle.
@@ -195,7 +195,7 @@ The findings below come from hand calculation on the plan before any block was d
    * - R4-4
      - A 1.95 V wake at ss and 0 °C leaves 19.3% of the offset at the trip, so a −20 mV sample trips at 1.530 V.
      - serious
-     - Not run yet, as R3-5 (signoff/pending).
+     - Not closed. The nominal trip there is 1.5645 V, 55.5 mV low, and one of the mismatch samples woken at 1.95 V at ss, 0 °C and cap high tripped at 1.5365 V, below the 1.539 V window with two wrong decisions (runs/spread/bound.md). The ss shift is not removed yet (signoff/pending).
      - runs/spread
    * - R4-5
      - Area alone cannot bring the offset sigma to 5 mV at ff_hot within the current and kick budgets.
