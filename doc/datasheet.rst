@@ -49,7 +49,7 @@ Wake-up takes 81 clock cycles from EN rising with PD low:
    * - 2
      - reset synchroniser
    * - 72
-     - wait with X and INN on VREF while the reference settles (N_WAIT, 1.5 times its slowest settling of 47.4 µs, at fs, 1.4 V and 0 °C)
+     - wait with X and INN on VREF while the reference settles (N_WAIT, its slowest settling is 47.5 µs at fs, 1.4 V and 0 °C in the CI run of commit 7a03a55, and the wait is 1.5 times the 47.4 µs of the run that set it)
    * - 1
      - sign cycle at zero shift
    * - 5
@@ -143,7 +143,7 @@ Figures are from the CI run of commit 7a03a55 (2026-12-25), read from the log th
      -
      - power
 
-The slowest reference start-up is at fs, 1.4 V and 0 °C with res and cap high, 47.4 µs in the same run (signoff/crossings.toml), and sets N_WAIT.
+The slowest reference start-up is at fs, 1.4 V and 0 °C with res and cap high, 47.5 µs in the same run (signoff/crossings.toml), and sets N_WAIT.
 
 Curves
 ------

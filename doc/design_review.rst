@@ -150,7 +150,7 @@ The findings below come from hand calculation on the plan before any block was d
    * - R3-12
      - At fs, 1.4 V and 0 °C with res and cap high the reference carried 5.67 nA and settled in 125.4 µs, and startup_us counted only cycles to READY.
      - serious
-     - M3 is W = 25, 18.3 nA there, settling in 47.4 µs with the whole wait load. N_WAIT is 72 cycles, 1.5 times that. startup_us is the later of READY and VREF within 0.5 mV of its settled value. No boost was needed.
+     - M3 is W = 25, 18.3 nA there, settling in 47.4 µs with the whole wait load (47.5 µs in the CI run of commit 7a03a55, with the drawn blocks). N_WAIT is 72 cycles, 1.5 times that. startup_us is the later of READY and VREF within 0.5 mV of its settled value. No boost was needed.
      - reference_startup and startup at fs_1v4_cold_rchigh in signoff/crossings.toml, ``make crossings`` (runs/crossings)
    * - R3-P1
      - The divider ratio's mismatch was budgeted 2.5 times too small, from 2.8%/√(W·L) per unit.

@@ -41,7 +41,7 @@ All figures are from the CI run of commit 7a03a55 (`.ci/run` on a fresh clone, 2
 | vref_hold, 10 samples (project's row) | ±0.2 mV | schematic and extracted | −0.048 mV to −0.041 mV | −0.045 mV to −0.021 mV | −0.002 mV |
 | dpdn_floor (project's row; 0 °C and 85 °C) | −0.2 V or more | extracted comparator | −0.105 V, −0.135 V | −0.051 V, −0.077 V | −0.127 V, −0.158 V |
 
-The project's rows keep cases of the design review: ramp_start_clear and ready_flag_valid (R2-1, R2-2), mode_gap (R3-1), vref_hold (R3-2) and dpdn_floor (R3-6). signoff/crossings.toml keeps the slowest start-up, at fs, 1.4 V and 0 °C with res and cap high, where the same CI run read 47.4 µs of reference start-up and 80.8 µs of start-up (R3-12).
+The project's rows keep cases of the design review: ramp_start_clear and ready_flag_valid (R2-1, R2-2), mode_gap (R3-1), vref_hold (R3-2) and dpdn_floor (R3-6). signoff/crossings.toml keeps the slowest start-up, at fs, 1.4 V and 0 °C with res and cap high, where the same CI run read 47.5 µs of reference start-up and 80.8 µs of start-up (R3-12).
 
 The drawn blocks alone, in the same CI run:
 
