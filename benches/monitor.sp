@@ -4,13 +4,15 @@ atimon monitor: wake, calibrate, hold at 1.80 V, ramp through the trip point
 
 * SEGMENTS (us)
 * 0 standby, wake at 2.2 at the corner supply, 1 hold at 1.80 V from 102,
-* 2 ramp from 1.75 V at 1 mV per clock from 114, 3 hold at 1.40 V from the
-* third clock after FLAG sets on the ramp (or from 335 at the latest)
-.param t_wake=2.2u t_hold=102u t_ramp=114u t_low=335u t_end=345u
-.param v_ramp_end={1.75 - 1e-3 * (335 - 114 - 1)}
+* 2 ramp from 1.75 V at 5 mV per clock to 1.70 V, just below the top of the
+* trip window, and on at 1 mV per clock from 124, 3 hold at 1.40 V from the
+* third clock after FLAG sets on the ramp (or from 295 at the latest, below
+* the bottom of the window). A trip inside the window is read to 1 mV.
+.param t_wake=2.2u t_hold=102u t_ramp=114u t_fine=124u t_low=295u t_end=305u
+.param v_ramp_end={1.70 - 1e-3 * (295 - 124 - 1)}
 
 Vplan plan 0 PWL(0 {vdd} {t_hold} {vdd} {t_hold + 1u} 1.80 {t_ramp - 1u} 1.80 {t_ramp} 1.75
-+ {t_low - 1u} {v_ramp_end} {t_low} 1.40 {t_end} 1.40)
++ {t_fine} 1.70 {t_low - 1u} {v_ramp_end} {t_low} 1.40 {t_end} 1.40)
 Vplan_segment plan_segment 0 PWL(0 0 {t_hold} 0 {t_hold + 1n} 1 {t_ramp - 1n} 1 {t_ramp} 2 {t_low - 1n} 2 {t_low} 3 {t_end} 3)
 Bsupply vdd 0 V = v(plan) + v(u_low) * (1.40 - v(plan))
 Bsegment segment 0 V = v(u_low) > 0.5 ? 3 : v(plan_segment)

@@ -7,10 +7,12 @@ atimon offset: search on the real reference, then the comparator threshold in bo
 * 3 ramp of X in the calibration connection, from 96.2
 * 4 normal connection from the clock fall at 144, ramp of X
 * 5 clock stopped with PH_RST closed, so VREF settles, from 192.25
-.param t_wake=2.2u t_rest=87.2u t_move=92.2u t_cal=96.2u t_normal=144u t_pause=192.25u t_end=212.25u
+.param t_wake=2.2u t_tight=75u t_rest=87.2u t_move=92.2u t_cal=96.2u t_normal=144u t_pause=192.25u t_end=212.25u
 .param v_trip=1.62
 
 Vsupply vdd 0 PWL(0 {vdd} {t_move} {vdd} {t_move + 2u} {v_trip})
+* Steps where the solver's tolerance tightens, before the first firing
+Vtight tight 0 PWL(0 0 {t_tight} 0 {t_tight + 1n} 1)
 Vsegment segment 0 PWL(0 0 {t_rest} 0 {t_rest + 1n} 1 {t_move} 1 {t_move + 1n} 2 {t_cal} 2 {t_cal + 1n} 3
 + {t_normal} 3 {t_normal + 1n} 4 {t_pause} 4 {t_pause + 1n} 5)
 
@@ -123,19 +125,26 @@ Xbuf_cal a_cal 0 0 vdd vdd cal sky130_fd_sc_hd__buf_2
 Xbuf_run a_run 0 0 vdd vdd run sky130_fd_sc_hd__buf_2
 Xbuf_ready a_ready 0 0 vdd vdd ready sky130_fd_sc_hd__buf_2
 
-.save v(vdd) v(segment) v(ready) v(ph_rst) v(ph_cmp) v(dec) v(x) v(inn) v(vref) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+.save v(tight) v(vdd) v(segment) v(ready) v(ph_rst) v(ph_cmp) v(dec) v(x) v(inn) v(vref) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 * SOLVER
 .include benches/loop_solver.spice
-* The offset is read to a tenth of a millivolt, and at the default reltol the
-* same sample gave decisions that disagreed by several millivolts between the
-* search and the ramp.
-.option reltol=1e-4
 .tran 100n {t_end}
 
 .control
 set num_threads=1
+* The offset is read to a tenth of a millivolt, and at the default reltol the
+* same sample gave decisions that disagreed by several millivolts between the
+* search and the ramp. The comparator cannot fire before RUN rises, about
+* 76 us after the wake, so the wait runs at the default reltol and everything
+* from t_tight on at reltol=1e-4; tools/offset.tcl fails if a firing comes
+* before TIGHT rises. Seed 1 at tt gave the same figures, to the microvolt, as
+* a run at reltol=1e-4 throughout, in about three quarters of its time.
+stop when v(tight) > 0.5
 run
-wrdata offset.csv v(vdd) v(segment) v(ready) v(ph_rst) v(ph_cmp) v(dec) v(x) v(inn) v(vref) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+delete all
+option reltol=1e-4
+resume
+wrdata offset.csv v(tight) v(vdd) v(segment) v(ready) v(ph_rst) v(ph_cmp) v(dec) v(x) v(inn) v(vref) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 .endc
 
 .end

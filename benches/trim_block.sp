@@ -33,9 +33,12 @@ XBHALF half VSS VSS VDD VDD HALF sky130_fd_sc_hd__buf_2
 XDAC VDD VSS X TRIM5 TRIMS TRIMS TRIMS TRIMS TRIMS HALF PH_RST PH_RSTB PH_STEP PH_STEPB trimdac
 
 * DIVIDER LOAD
-* X is reset to VREF as in calibration, and C_A steps as in normal mode.
-XMRX X PH_RST VREF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; X reset switch of scdiv
-XBPLATE PH_STEP VSS VSS VDD VDD plate sky130_fd_sc_hd__buf_2
+* X is reset to VREF as in calibration, through a switch of MN7's size, and
+* C_A's plate is held at VDD, as scdiv holds it through calibration. The
+* normal-mode reset switch MN4 is off, and loads X with its junction.
+XMRX X PH_RST VREF VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; MN7 of scdiv
+XMRG X VSS VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; MN4 of scdiv, off
+XBPLATE VDD VSS VSS VDD VDD plate sky130_fd_sc_hd__buf_2
 
 * C_A, 9 UNITS
 * Unit instances of C_A and C_B are typed out by tools/units.tcl.
@@ -49,7 +52,9 @@ XCA6 X plate sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCA7 X plate sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCA8 X plate sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 
-* C_B, 78 UNITS
+* C_B, 75 UNITS
+* The 64 coarse and 11 fine units of scdiv, all on VSS, and its 10 fF wire
+* estimate on X.
 XCB0 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCB1 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCB2 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
@@ -125,9 +130,7 @@ XCB71 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCB72 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCB73 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCB74 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-XCB75 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-XCB76 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-XCB77 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+CWX X VSS 10f
 
 * COMPARATOR LOAD
 * Input device of strongarm with its source and drain at VDD, which gives the

@@ -61,6 +61,7 @@ foreach {name options} {
     unsettled {-unsettled 1}
     garbled {-garble 1}
     backwards {-backwards 1}
+    early_firing {-tight 85.0}
 } {
     set figures [run_case $name $options]
     expect $name $figures status 1 1

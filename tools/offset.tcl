@@ -1,9 +1,10 @@
 #!/usr/bin/env tclsh
 # tclsh tools/offset.tcl [offset.csv]
 # Figures of the offset bench from its wrdata table. Columns come in
-# time/value pairs: vdd segment ready ph_rst ph_cmp dec x inn vref trim5..trim0.
+# time/value pairs: tight vdd segment ready ph_rst ph_cmp dec x inn vref
+# trim5..trim0. TIGHT is 1 from where the deck tightens its reltol.
 
-set names {vdd segment ready ph_rst ph_cmp dec x inn vref trim5 trim4 trim3 trim2 trim1 trim0}
+set names {tight vdd segment ready ph_rst ph_cmp dec x inn vref trim5 trim4 trim3 trim2 trim1 trim0}
 
 # A threshold bracketed more widely than this was crossed only by a fast step.
 set resolution_mv 0.3
@@ -53,6 +54,9 @@ for {set row 1} {$row < $rows} {incr row} {
 }
 if {$ready_row < 0} { fail "READY never rises" }
 if {[llength $firings] == 0} { fail "the comparator never fires" }
+if {[value tight [lindex $firings 0]] < 0.5} {
+    fail "the comparator fires before the deck tightens its reltol"
+}
 
 # Firings of one segment as {row decision difference hold}, difference in
 # volts and hold the row where the hold switch opens

@@ -10,13 +10,14 @@
 # off the grid of the thresholds, so each threshold is read to within 0.05 mV.
 # In the normal connection INN sits -hold (mV, a list taken in turn, one value
 # a firing) above the settled VREF before PH_RST falls, and drops by -step
-# (mV) when the hold switch opens.
+# (mV) when the hold switch opens. TIGHT, the first column, rises at -tight
+# (us); the comparator first fires at 80.25 us.
 
 array set option {
     -calibration 2.7 -normal 3.0 -shift 2.0 -injection 0.4 -hold 0.15 -step 0.3
     -v_wake 1.8 -v_trip 1.62 -code 5 -normal_start -14.0 -slow 1
     -ready yes -start_low 0 -never 0 -pause 20.0 -unsettled 0
-    -garble 0 -repeat 0 -backwards 0
+    -garble 0 -repeat 0 -backwards 0 -tight 75.0
 }
 set out_path [lindex $argv 0]
 array set option [lrange $argv 1 end]
@@ -109,7 +110,7 @@ for {set row 0} {$row <= $rows} {incr row} {
     set vref_now [expr {$segment == 5 && $option(-unsettled) ? $vref + 2e-5 * ($t - 192.25) : $vref}]
 
     set magnitude [expr {abs($option(-code))}]
-    set values [list $vdd $segment [expr {$ready ? $vdd : 0.0}] $ph_rst $ph_cmp \
+    set values [list [expr {$t >= $option(-tight) ? 1.0 : 0.0}] $vdd $segment [expr {$ready ? $vdd : 0.0}] $ph_rst $ph_cmp \
         [expr {$dec ? $vdd : 0.0}] $x $inn $vref_now [expr {$option(-code) > 0 ? $vdd : 0.0}]]
     foreach weight {16 8 4 2 1} {
         lappend values [expr {$magnitude & $weight ? $vdd : 0.0}]
