@@ -26,23 +26,7 @@ set columns {
     {monitor wrong_decisions "wrong decisions" 0}
 }
 
-# Figures are the "name = value" lines of the deck's log and of its post script.
-proc figures {folder} {
-    set found [dict create]
-    foreach log {run.log post.log} {
-        set path [file join $folder $log]
-        if {![file readable $path]} continue
-        set handle [open $path]
-        foreach line [split [read $handle] \n] {
-            if {[regexp {^(\w+) = (\S+)\s*$} $line -> name value]} {
-                if {![string is double -strict $value]} { fail "$path: $name is not a number: $value" }
-                dict set found $name [format %.4g $value]
-            }
-        }
-        close $handle
-    }
-    return $found
-}
+source [file join [file dirname [info script]] runlog.tcl]
 
 set header "| Crossing |"
 set rule "|---|"
@@ -59,8 +43,8 @@ foreach corner $corners {
         set value ""
         if {[llength $folders] > 1} { fail "$bench at $corner: more than one run folder" }
         if {[llength $folders] == 1} {
-            set found [figures [lindex $folders 0]]
-            if {[dict exists $found $figure]} { set value [dict get $found $figure] }
+            set found [run_figures [lindex $folders 0]]
+            if {[dict exists $found $figure]} { set value [format %.5g [dict get $found $figure]] }
         }
         if {$value eq "" && $required} { fail "$bench at $corner printed no $figure" }
         append line " $value |"

@@ -46,23 +46,7 @@ proc rms {values} {
     return [expr {sqrt($squares / [llength $values])}]
 }
 
-# The "name = value" lines of a run's deck log and post log.
-proc run_figures {folder} {
-    set found [dict create]
-    foreach log {run.log post.log} {
-        set path [file join $folder $log]
-        if {![file readable $path]} continue
-        set handle [open $path]
-        foreach line [split [read $handle] \n] {
-            if {[regexp {^(\w+) = (\S+)\s*$} $line -> name value]} {
-                if {![string is double -strict $value]} { fail "$path: $name is not a number: $value" }
-                dict set found $name $value
-            }
-        }
-        close $handle
-    }
-    return $found
-}
+source [file join [file dirname [info script]] runlog.tcl]
 
 # Values of one figure of one bench, by corner, from its sample runs (or its
 # nominal runs with samples 0). Temperature suffixes are dropped from the corner.
