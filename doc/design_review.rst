@@ -85,7 +85,7 @@ The findings below come from hand calculation on the plan before any block was d
    * - R2-1
      - The monitor ramp started at 1.70 V inside the pass window, so a macro that trips at 1.75 V passed, and a FLAG stuck high gave no wrong decision at ss_cold.
      - serious
-     - After the wake the monitor holds 1.80 V and counts a high FLAG as wrong, starts the 1 mV per clock ramp at 1.75 V, and counts a FLAG already set at the ramp start as wrong with no trip point.
+     - After the wake the monitor holds 1.80 V and counts a high FLAG as wrong, starts the ramp at 1.75 V (5 mV per clock down to 1.70 V, just below the top of the trip window, then 1 mV per clock), and counts a FLAG already set at the ramp start as wrong with no trip point.
      - monitor at every corner with the project's row ramp_start_clear, measurement tests of the monitor script (trip at 1.74 V and 1.78 V, FLAG stuck high and low)
    * - R2-2
      - READY rose one cycle before FLAG held its first normal decision, so a wake at 1.40 V showed READY with FLAG low.
@@ -95,7 +95,7 @@ The findings below come from hand calculation on the plan before any block was d
    * - R3-1
      - The residual was taken from calibration-connection decisions, while the normal-mode threshold differed by 0.22 mV at tt and 1.46 mV at ss_cold.
      - serious
-     - The offset bench wakes with the search in the loop, then moves VDD to 1.62 V and ramps X in both connections. C_A's plate now sits at VDD through every evaluation in both connections, which took the gap from −0.41 mV to +0.03 mV at tt and from −0.33 mV to +0.01 mV at ss_cold (the tail state and X's settling were ruled out first). The residual in the normal connection now also carries the comparator's offset change between the wake supply and 1.62 V, which the search cannot see, and residual_offset is missed (signoff/pending).
+     - The offset bench wakes with the search in the loop, then moves VDD to 1.62 V and ramps X in both connections. C_A's plate now sits at VDD through every evaluation in both connections, which took the gap from −0.41 mV to +0.03 mV at tt and from −0.33 mV to +0.01 mV at ss_cold (the tail state and X's settling were ruled out first). The residual in the normal connection now also carries the comparator's offset change between the wake supply and 1.62 V, which the search cannot see, and residual_offset is missed (signoff/pending). Three attempts at a tail that holds the pair's current against VDD are recorded in runs/residual; none reached the macro.
      - offset bench ``residual_mv`` and ``mode_gap_mv`` at every corner, residual_offset on 10 samples at tt, ss_cold and ff_hot
    * - R3-2
      - When PH_RST closed, the comparator's TAIL still sat near 1.15 V, and VREF stepped by +1.5 mV at tt. The VREF dummy MN8 took about twice MN7's share of channel charge.
@@ -135,7 +135,7 @@ The findings below come from hand calculation on the plan before any block was d
    * - R3-9
      - One offset sample read −6.5 mV to −9.1 mV at the default tolerance.
      - minor
-     - At tt, seed 1, the residual read 1.557 mV at reltol = 1e-4 and 0.014 mV at the default, a move of about 4 mV at the comparator input. The offset and decision decks set reltol = 1e-4 themselves. The monitor keeps the default for its run time. Its nominal trip point at tt read 1.6185 V at both tolerances, on the ramp's 1 mV steps.
+     - At tt, seed 1, the residual read 1.557 mV at reltol = 1e-4 and 0.014 mV at the default, a move of about 4 mV at the comparator input. The decision deck sets reltol = 1e-4 itself, and the offset deck from 75 µs on, before the first firing (the same figures to the microvolt as reltol = 1e-4 throughout, on the tree of commit 52e0139). The monitor keeps the default for its run time. Its nominal trip point at tt read 1.6185 V at both tolerances, on the ramp's 1 mV steps.
      - offset at one seed at the default tolerance and at reltol = 1e-4
    * - R3-10
      - CI took 39 and 41 minutes, with the 1234 s power run ending last.
@@ -160,7 +160,7 @@ The findings below come from hand calculation on the plan before any block was d
    * - R3-P2
      - A current-limiting tail could not reach 3 mV and would break decision_time.
      - serious
-     - No current-limiting tail was needed. The largest term was the latch NMOS threshold, which area and a low-threshold device served (R3-4).
+     - For the raw offset none was needed: the largest term was the latch NMOS threshold, which area and a low-threshold device served (R3-4). For the residual's supply dependence a tail at a fixed gate-source voltage was tried from an ideal source (runs/residual): a long tail held the offset within 0.03 mV between 1.62 V and 1.95 V but took 15.7 ns or more to decide at ss_cold and 0 °C on the schematic, as this finding foresaw.
      - decision_time at ss_cold at 0 °C and 85 °C, raw_offset at every corner
    * - R3-P3
      - The noise tool and refnoise integrated different quantities.
@@ -195,7 +195,7 @@ The findings below come from hand calculation on the plan before any block was d
    * - R4-4
      - A 1.95 V wake at ss and 0 °C leaves 19.3% of the offset at the trip, so a −20 mV sample trips at 1.530 V.
      - serious
-     - Not closed. The nominal trip there is 1.5645 V, 55.5 mV low, and one of the mismatch samples woken at 1.95 V at ss, 0 °C and cap high tripped at 1.5365 V, below the 1.539 V window with two wrong decisions (runs/spread/bound.md). The ss shift is not removed yet (signoff/pending).
+     - Not closed. The nominal trip there is 1.5645 V, 55.5 mV low, and one of the mismatch samples woken at 1.95 V at ss, 0 °C and cap high tripped at 1.5365 V, below the 1.539 V window with two wrong decisions (runs/spread/bound.md). At nominal devices the extracted comparator alone moves by 1.06 mV between 1.95 V and 1.62 V at ss_cold (11.8 mV at VDD), the cause of R3-1's residual, and the ss shift is not removed yet (signoff/pending).
      - runs/spread
    * - R4-5
      - Area alone cannot bring the offset sigma to 5 mV at ff_hot within the current and kick budgets.
