@@ -95,7 +95,7 @@ The findings below come from hand calculation on the plan before any block was d
    * - R3-1
      - The residual was taken from calibration-connection decisions, while the normal-mode threshold differed by 0.22 mV at tt and 1.46 mV at ss_cold.
      - serious
-     - The offset bench wakes with the search in the loop, then moves VDD to 1.62 V and ramps X in both connections. C_A's plate now sits at VDD through every evaluation in both connections, which took the gap from −0.41 mV to +0.03 mV at tt and from −0.33 mV to +0.01 mV at ss_cold (the tail state and X's settling were ruled out first). The residual in the normal connection now also carries the comparator's offset change between the wake supply and 1.62 V, which the search cannot see, and residual_offset is missed (signoff/pending). Three attempts at a tail that holds the pair's current against VDD are recorded in runs/residual; none reached the macro.
+     - The offset bench wakes with the search in the loop, then moves VDD to 1.62 V and ramps X in both connections. C_A's plate now sits at VDD through every evaluation in both connections, which took the gap from −0.41 mV to +0.03 mV at tt and from −0.33 mV to +0.01 mV at ss_cold (the tail state and X's settling were ruled out first). The residual in the normal connection now also carries the comparator's offset change between the wake supply and 1.62 V, which the search cannot see, and residual_offset is missed (signoff/pending). Four attempts at a tail that holds the pair's current against VDD are recorded in runs/residual; none reached the macro.
      - offset bench ``residual_mv`` and ``mode_gap_mv`` at every corner, residual_offset on 10 samples at tt, ss_cold and ff_hot
    * - R3-2
      - When PH_RST closed, the comparator's TAIL still sat near 1.15 V, and VREF stepped by +1.5 mV at tt. The VREF dummy MN8 took about twice MN7's share of channel charge.
