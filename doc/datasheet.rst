@@ -49,7 +49,7 @@ Wake-up takes 81 clock cycles from EN rising with PD low:
    * - 2
      - reset synchroniser
    * - 72
-     - wait with X and INN on VREF while the reference settles (N_WAIT, its slowest settling is 47.5 µs at fs, 1.4 V and 0 °C in the CI run of commit 7a03a55, and the wait is 1.5 times the 47.4 µs of the run that set it)
+     - wait with X and INN on VREF while the reference settles (N_WAIT, its slowest settling is 47.5 µs at fs, 1.4 V and 0 °C in the CI run of commit 7e24195, and the wait is 1.5 times the 47.4 µs of the run that set it)
    * - 1
      - sign cycle at zero shift
    * - 5
@@ -62,7 +62,7 @@ FLAG is valid from the edge that raises READY. The logic holds FLAG low and READ
 Figures
 -------
 
-Figures are from the CI run of commit 7a03a55 (2026-12-25), read from the log that ``signoff run`` keeps of each bench at each corner. The comparator, its latch and the trim DAC are extracted, and the other blocks are schematics with estimated wire loads.
+Figures are from the CI run of commit 7e24195 (2026-12-26), read from the log that ``signoff run`` keeps of each bench at each corner. The comparator, its latch and the trim DAC are extracted, and the other blocks are schematics with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -72,7 +72,7 @@ Figures are from the CI run of commit 7a03a55 (2026-12-25), read from the log th
      - ss_cold
      - ff_hot
      - Run
-   * - Trip point, falling ramp of 1 mV per clock
+   * - Trip point, falling ramp of 1 mV per clock below 1.70 V
      - 1.619 V (0 °C 1.617 V, 85 °C 1.618 V)
      - 1.599 V (85 °C 1.621 V)
      - 1.643 V (0 °C 1.630 V)
@@ -154,7 +154,7 @@ VREF over temperature at 1.8 V for the three process corners, from ``make refswe
 
 .. image:: plots/monitor_tt.png
 
-The whole macro at tt: wake at 1.8 V, hold at 1.80 V, ramp from 1.75 V at 1 mV per clock until three clocks after FLAG sets, then 1.40 V. Drawn by tools/plot.tcl from the tt monitor run of the CI run of commit 7a03a55 (comparator, latch and DAC extracted, the other blocks schematic).
+The whole macro at tt: wake at 1.8 V, hold at 1.80 V, ramp from 1.75 V at 5 mV per clock to 1.70 V and on at 1 mV per clock until three clocks after FLAG sets, then 1.40 V. Drawn by tools/plot.tcl from the tt monitor run of the CI run of commit 7e24195 (comparator, latch and DAC extracted, the other blocks schematic).
 
 Layout
 ------

@@ -18,7 +18,7 @@ CLK --[dlclkp: EN & !PD]--> GCLK --------------> phasegen (PH_RST, PH_STEP, PH_C
 
 ## Results
 
-All figures are from the CI run of commit 7a03a55 (`.ci/run` on a fresh clone, 2026-12-25, with an empty HOME), read from the logs that `signoff run` keeps of each bench at each corner. The comparator, its latch and the trim DAC are simulated from their extracted layouts (capacitance only), and the reference, divider and phase generator from their schematics with estimated wire loads. The view column says which view a row's own block was in. That run ended SIGNOFF OPEN for signoff/atimon.toml, with residual_offset missed and the eight model, logic and flow rows not built, all on the pending list, and SIGNOFF PASS for signoff/strongarm.toml, signoff/trimdac.toml and signoff/crossings.toml.
+All figures are from the CI run of commit 7e24195 (`.ci/run` on a fresh clone, 2026-12-26, with an empty HOME), read from the logs that `signoff run` keeps of each bench at each corner. The comparator, its latch and the trim DAC are simulated from their extracted layouts (capacitance only), and the reference, divider and phase generator from their schematics with estimated wire loads. The view column says which view a row's own block was in. That run ended SIGNOFF OPEN for signoff/atimon.toml, with residual_offset missed and the eight model, logic and flow rows not built, all on the pending list, and SIGNOFF PASS for signoff/strongarm.toml, signoff/trimdac.toml and signoff/crossings.toml.
 
 | Row | Limit | View | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -48,9 +48,9 @@ The drawn blocks alone, in the same CI run:
 | Configuration | Row | Limit | tt (0 °C, 85 °C) | ss_cold | ff_hot | Area |
 |---|---|---|---|---|---|---|
 | signoff/strongarm.toml | decision_time | 10 ns | 2.73 ns, 2.80 ns | 8.96 ns, 6.27 ns | 2.01 ns, 2.12 ns | strongarm 1389 µm², srlatch 248 µm² |
-| signoff/trimdac.toml | trim_span | 60 mV | 71.0 mV, 70.5 mV | 71.2 mV, 70.7 mV | 70.7 mV, 70.2 mV | trimdac 10717 µm² |
+| signoff/trimdac.toml | trim_span | 60 mV | 71.4 mV, 71.2 mV | 71.8 mV, 71.7 mV | 70.9 mV, 70.7 mV | trimdac 10717 µm² |
 
-The trim DAC's own configuration drives it from kit buffers with the divider and the comparator's gate as kit devices (benches/trim_block.sp). Its planted layout fault (a missing via on one bit's route) was caught by LVS.
+The trim DAC's own configuration drives it from kit buffers with the divider's calibration load (75 C_B units, C_A's plate held at VDD) and the comparator's gate as kit devices (benches/trim_block.sp). Its planted layout fault (a missing via on one bit's route) was caught by LVS.
 
 Other figures from the same run:
 
@@ -86,17 +86,17 @@ The project is judged by `signoff`, the sign-off command installed on the chip m
 
 ## Run times
 
-Times on this machine, one ngspice thread each. The run times are the wall-clock times of each run inside the CI run of the Results section, taken from its run folders, with up to eleven runs at a time on the 8 cores at its start, so they are longer than each run's CPU time. The monitor at reltol = 1e-4 was timed alone with `/usr/bin/time` on the tree of commit 7a03a55.
+Times on this machine, one ngspice thread each. The run times are the wall-clock times of each run inside the CI run of the Results section, taken from its run folders, with up to eleven runs at a time on the 8 cores, so they are longer than each run's CPU time.
 
 | Run | Time |
 |---|---|
-| one monitor run (about 240 clock cycles, logic in Icarus) | 391 s to 440 s wall; 315 s of CPU at tt alone, 629 s of CPU at reltol = 1e-4 |
-| one offset run (212 µs, logic in Icarus, reltol = 1e-4) | 351 s to 377 s wall |
-| the power run (128 µs, logic as gates, kit cells from their layouts) | 852 s wall |
-| the three small configurations, beside the whole macro | strongarm 2 minutes, trimdac 1 minute, crossings 7 minutes of their own runs |
-| the whole CI (`.ci/run` on a fresh clone, 8 cores) | 2563 s wall clock |
+| one monitor run (about 200 clock cycles, logic in Icarus, 5 mV per clock down to 1.70 V, then 1 mV per clock) | 173 s to 314 s |
+| one offset run (212 µs, logic in Icarus, reltol = 1e-4 from 75 µs on) | 287 s to 423 s |
+| the power run (128 µs, logic as gates, kit cells from their layouts) | 912 s |
+| the three small configurations, beside the whole macro | strongarm, trimdac and crossings each end within 10 minutes |
+| the whole CI (`.ci/run` on a fresh clone, 8 cores) | 2086 s |
 
-The whole CI is over its 30 minute aim, which stands in signoff/pending. The thirty offset runs (about 180 minutes of CPU) and seventeen monitor runs (about 115 minutes) set it, not the power run, which now ends after 14 minutes.
+The whole CI is still over its 30 minute aim, which stands in signoff/pending. It took 2563 s in the CI run of commit 7a03a55. The offset deck now runs the 72-cycle wait at the default tolerance, and the monitor's ramp crosses the 50 mV above the trip window five times faster, with the same figures. The thirty offset runs (about 175 minutes of CPU) still set it.
 
 ## Departures from the plan
 
