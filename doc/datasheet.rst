@@ -82,6 +82,11 @@ Figures are from the CI run of commit 7e24195 (2026-12-26), read from the log th
      -
      -
      - monitor
+   * - Trip point spread under mismatch, 30 samples at reltol = 1e-4 (``make spread`` at commit 52e0139)
+     - σ 12.3 mV, samples from 1.5865 V to 1.6335 V
+     - σ 15.4 mV, samples from 1.5605 V to 1.6225 V
+     - σ 13.3 mV, samples from 1.6065 V to 1.6535 V
+     - monitor
    * - Wrong decisions outside 1.539 V to 1.701 V
      - 0
      - 0

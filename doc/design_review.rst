@@ -105,7 +105,7 @@ The findings below come from hand calculation on the plan before any block was d
    * - R3-3
      - The plan's contributors explained 16.9 mV of the 24 mV trip sigma at tt, and the ss_cold trip sat 17 mV lower than its VREF explained.
      - serious
-     - Each contributor is measured from its block's own mismatch run by ``make spread`` (runs/spread). VREF was the largest term (0.97 mV, 10.8 mV at VDD, over 30 refstart samples at tt), so M1 and M2 have twice the width (0.68 mV, 7.6 mV at VDD). The divider ratio's term is 0.045%, about 0.7 mV at VDD over ten samples, not the 7.3 mV that the plan computed from a mismatch figure ten times the kit's model (Design failures). The ss_cold shift comes from the divider: k is 0.0886 at tt, 0.0896 at ss_cold and 0.0872 at ff_hot on the drawn blocks, because the cap corner moves the MIM units but not the gate, junction and wiring capacitance on X, so a high cap corner raises k by 1.1% and lowers the trip by about 18 mV. The first of the three attempts toward 13.5 mV is the reference's area, after which the trip sigma over 8 samples at tt is 16.0 mV (CI run of commit 7a03a55). The full 30-sample spread has not been run on this circuit (signoff/pending).
+     - Each contributor is measured from its block's own mismatch run by ``make spread`` (runs/spread). VREF was the largest term (0.97 mV, 10.8 mV at VDD, over 30 refstart samples at tt), so M1 and M2 have twice the width (0.68 mV, 7.6 mV at VDD). The divider ratio's term is 0.045%, about 0.7 mV at VDD over ten samples, not the 7.3 mV that the plan computed from a mismatch figure ten times the kit's model (Design failures). The ss_cold shift comes from the divider: k is 0.0886 at tt, 0.0896 at ss_cold and 0.0872 at ff_hot on the drawn blocks, because the cap corner moves the MIM units but not the gate, junction and wiring capacitance on X, so a high cap corner raises k by 1.1% and lowers the trip by about 18 mV. The first of the three attempts toward 13.5 mV is the reference's area, after which the trip sigma over 8 samples at tt is 16.0 mV (CI run of commit 7a03a55). Over 30 samples at reltol = 1e-4 it is 12.3 mV at tt, 15.4 mV at ss_cold and 13.3 mV at ff_hot (``make spread`` at commit 52e0139). The contributors table's residual column is the rms of a magnitude and overlaps the others, so it does not yet locate the rest (runs/spread/run.txt, signoff/pending).
      - ``make spread`` (runs/spread), trip_sigma and trip_spread (stretch rows)
    * - R3-4
      - The comparator's raw offset had a sigma of 7.5 mV at tt and 17 mV at ff_hot.

@@ -168,8 +168,8 @@ The drawn blocks moved the divider ratio by 3%
   Run: ratio at tt, schematic and extracted, before and after.
 
 Trip spread toward 13.5 mV at tt, attempt 1
-  The spread's largest measured term was VREF (10.8 mV at VDD), so M1 and M2 of the reference were doubled in width (7.6 mV at VDD). In the same change the comparator was resized (its own offset sigma fell from 7.5 mV to about 2.1 mV in the loop) and the divider's ratio was found to contribute only about 0.7 mV. The trip sigma at tt over 8 samples went from 24.0 mV (CI run of commit 32dd7b1) to 16.0 mV (CI run of commit 7a03a55), with 3σ from 1.5636 V to 1.6599 V against the stretch goal of 1.5795 V to 1.6605 V. Eight samples give an interval of 10.6 mV to 32.6 mV at 95%, so the 30-sample run of ``make spread`` is needed before the next attempt. Attempts 2 and 3 are not made yet.
-  Run: the two CI runs named, schematic for the first and extracted comparator and DAC for the second.
+  The spread's largest measured term was VREF (10.8 mV at VDD), so M1 and M2 of the reference were doubled in width (7.6 mV at VDD). In the same change the comparator was resized (its own offset sigma fell from 7.5 mV to about 2.1 mV in the loop) and the divider's ratio was found to contribute only about 0.7 mV. The trip sigma at tt over 8 samples went from 24.0 mV (CI run of commit 32dd7b1) to 16.0 mV (CI run of commit 7a03a55), with 3σ from 1.5636 V to 1.6599 V against the stretch goal of 1.5795 V to 1.6605 V. Eight samples give an interval of 10.6 mV to 32.6 mV at 95%. The 30-sample run of ``make spread`` on the same circuit then read 12.3 mV at tt (9.8 mV to 16.5 mV), 15.4 mV at ss_cold and 13.3 mV at ff_hot, with every sample between 1.5605 V and 1.6535 V, but the mean at tt sits at 1.6121 V, so 3σ still reaches 1.5752 V, below the goal's 1.5795 V. Attempts 2 and 3 are not made yet.
+  Run: the two CI runs named, schematic for the first and extracted comparator and DAC for the second, and ``make spread`` at commit 52e0139 (runs/spread).
 
 The comparator's offset still moves with the supply: four attempts
   residual_offset read 3.685 mV at worst (CI run of commit 7a03a55). A gate shift on one device at a time, at ff_hot and nominal devices on the schematic, showed that the input pair's share is the same at 1.62 V and 1.95 V, while the latch PMOS M3/M4 and the delayed reset MR1/MR2 reach the input 0.11 and 0.21 mV per mV of their mismatch more at 1.95 V: the switched tail sets the pair's current by VDD. Over ten samples the comparator alone moved by up to 3.5 mV between the two supplies, extracted. Attempt 1 was the landed resizing (R3-4). Attempt 2 held the tail's gate at a fixed voltage below VDD from an ideal source: a long regular-threshold tail (10/0.5) moved by 0.03 mV at most, but took 15.7 ns to 64 ns to decide at ss_cold and 0 °C, and tails strong enough there (short or low-threshold) moved by 0.8 mV to 1.7 mV, because their current follows their drain voltage; a gate at a fixed fraction of VDD moved by up to 0.36 mV and failed at ss_cold. Attempt 3, a gate kicked by a capacitor and clamped by two PMOS diodes, moved by up to 3.5 mV. Attempt 4 held the gate of a 200/0.5 tail at a replica bias from a beta multiplier (108 nA at tt, off in power-down) and switched the tail at its source. It moved by 0.27 mV at most, but decided in 8.42 ns at ss_cold on the schematic and took DP and DN to −0.38 V, because the input pair holds TAIL so high that a saturated tail carries about 65 µA at ff_hot and the same bias gives less than half of that at ss_cold. None went into the macro. The next step is the input pair (a wider, shorter pair of the same area frees headroom) or a bias that rises at ss and 0 °C, and residual_offset stays in signoff/pending.

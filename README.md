@@ -26,6 +26,7 @@ All figures are from the CI run of commit 7e24195 (`.ci/run` on a fresh clone, 2
 | function_corners, wrong decisions (0 °C and 85 °C) | 0 | schematic and extracted | 0, 0 | 0, 0 | 0, 0 |
 | trip_point (27 °C; 0 °C and 85 °C) | 1.539 V to 1.701 V | schematic and extracted | 1.6185 V; 1.6165 V, 1.6175 V | 1.5985 V, 1.6205 V | 1.6295 V, 1.6425 V |
 | trip spread, 8 mismatch samples at tt (stretch goal 1.5795 V to 1.6605 V at 3σ, missed) | | schematic and extracted | σ 16.0 mV, 3σ 1.5636 V to 1.6599 V | | |
+| trip spread, 30 mismatch samples at reltol = 1e-4 (`make spread` at commit 52e0139, not CI) | | schematic and extracted | σ 12.3 mV (9.8 mV to 16.5 mV at 95%), mean 1.6121 V | σ 15.4 mV, mean 1.5927 V | σ 13.3 mV, mean 1.6306 V |
 | startup (0 °C and 85 °C) | 100 µs | schematic and extracted | 80.8 µs | 80.8 µs | 80.8 µs |
 | residual_offset, 10 mismatch samples (missed, pending) | 2 mV | extracted comparator and DAC | 2.834 mV worst, 4 of 10 over | 2.890 mV worst, 2 of 10 over | 3.685 mV worst, 4 of 10 over |
 | raw_offset, 10 mismatch samples (reported) | | extracted comparator | −2.63 mV to 3.54 mV, σ 2.07 mV | −1.32 mV to 5.44 mV, σ 2.18 mV | −4.81 mV to 1.12 mV, σ 2.20 mV |
