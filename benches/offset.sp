@@ -138,7 +138,7 @@ set num_threads=1
 * 76 us after the wake, so the wait runs at the default reltol and everything
 * from t_tight on at reltol=1e-4; tools/offset.tcl fails if a firing comes
 * before TIGHT rises. Seed 1 at tt gave the same figures, to the microvolt, as
-* a run at reltol=1e-4 throughout, in about three quarters of its time.
+* a run at reltol=1e-4 throughout.
 stop when v(tight) > 0.5
 run
 delete all
