@@ -82,7 +82,7 @@ Figures are from the CI run of commit 7e24195 (2026-12-26), read from the log th
      -
      -
      - monitor
-   * - Trip point spread under mismatch, 30 samples at reltol = 1e-4 (``make spread`` at commit 52e0139)
+   * - Trip point spread under mismatch, 30 samples at reltol = 1e-4 (``make spread`` at commit 52e0139, comparator, latch and DAC extracted, the other blocks schematic)
      - σ 12.3 mV, samples from 1.5865 V to 1.6335 V
      - σ 15.4 mV, samples from 1.5605 V to 1.6225 V
      - σ 13.3 mV, samples from 1.6065 V to 1.6535 V

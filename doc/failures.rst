@@ -181,4 +181,4 @@ The trim DAC's own bench carried the old divider
 
 CI spent a quarter of each offset run and half of each monitor ramp on what no row reads
   The offset bench ran the 72-cycle wait at reltol=1e-4, although the comparator cannot fire before RUN rises. It now tightens the tolerance at 75 µs with ngspice's stop and resume, and its measurement fails if a firing comes first. Seed 1 at tt gave the same figures to the microvolt as a run at reltol=1e-4 throughout (residual 1.982 mV, mode gap −0.078 mV), against 1.868 mV and +0.036 mV at the default tolerance, and over the thirty samples of CI the worst residual, raw offset and mode gap at each corner came out as in the CI run before the change, to within 1 µV. The offset runs took 287 s to 423 s in CI, against 351 s to 377 s before, under a different load, so the saving was not measured cleanly. The first try stopped on the RUN bridge's output, which the deck did not save, and then on a voltage condition that stayed true after the resume, so every step stopped; the stop is now deleted once it has fired. The monitor ramp ran at 1 mV per clock from 1.75 V, 50 clocks above the top of the trip window; it now steps 5 mV per clock down to 1.70 V, and the trip at tt is still 1.6185 V.
-  Run: offset at tt, nominal and seed 1, at both tolerances (scratch decks from signoff sim) and signoff sim of the new deck; monitor at tt (signoff sim), 202 s with the new ramp.
+  Run: offset at tt, nominal and seed 1, at both tolerances (scratch decks from signoff sim) and signoff sim of the new deck; monitor at tt (signoff sim), 202 s with the new ramp beside other runs; both with the comparator, latch and DAC extracted and the other blocks schematic.
