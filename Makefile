@@ -10,10 +10,17 @@ space := $(empty) $(empty)
 
 .PHONY: all logic kitcells layout refsweep tt corners crossings spread slice plots check test clean
 
-all: logic
+all: logic build/offset_bench.vvp
 
 # LOGIC
 logic: build/atimon_cal.vvp build/atimon_cal_gates.spice
+
+# The offset bench runs its own searcher of X in the same Icarus run as the logic.
+OFFSET_BENCH_SOURCES := benches/cosim/offset_bench_pins.sv benches/cosim/offset_search.sv \
+    benches/cosim/atimon_cal_pins.sv rtl/atimon_cal.sv
+build/offset_bench.vvp: $(OFFSET_BENCH_SOURCES)
+	mkdir -p build
+	iverilog -g2012 -s offset_bench_pins -o $@ $(OFFSET_BENCH_SOURCES)
 
 build/atimon_cal.vvp: rtl/atimon_cal.sv benches/cosim/atimon_cal_pins.sv
 	mkdir -p build
@@ -131,6 +138,8 @@ check: all
 	iverilog -g2012 -DGATES -DFUNCTIONAL -DUNIT_DELAY=#1 -o build/atimon_cal_gates_tb.vvp tests/logic/atimon_cal_tb.sv \
 	    build/atimon_cal_gates_sim.v $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
 	vvp -n build/atimon_cal_gates_tb.vvp
+	iverilog -g2012 -o build/offset_search_tb.vvp tests/logic/offset_search_tb.sv benches/cosim/offset_search.sv
+	vvp -n build/offset_search_tb.vvp
 	tclsh tests/monitor_test.tcl
 	tclsh tests/offset_test.tcl
 	tclsh tests/spread_test.tcl

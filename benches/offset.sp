@@ -4,10 +4,10 @@ atimon offset: search on the real reference, then the comparator threshold in bo
 * 0 wake at 2.2 and search, READY at 87.0
 * 1 final code in the calibration connection at the wake supply, from 87.2
 * 2 supply moves to v_trip over 2 us, from 92.2
-* 3 ramp of X in the calibration connection, from 96.2
-* 4 normal connection from the clock fall at 144, ramp of X
-* 5 clock stopped with PH_RST closed, so VREF settles, from 192.25
-.param t_wake=2.2u t_tight=75u t_rest=87.2u t_move=92.2u t_cal=96.2u t_normal=144u t_pause=192.25u t_end=212.25u
+* 3 search of X in the calibration connection, from 96.2
+* 4 normal connection from the clock fall at 109, search of X
+* 5 clock stopped with PH_RST closed, so VREF settles, from 125.25
+.param t_wake=2.2u t_tight=75u t_rest=87.2u t_move=92.2u t_cal=96.2u t_normal=109u t_pause=125.25u t_end=145.25u
 .param v_trip=1.62
 
 Vsupply vdd 0 PWL(0 {vdd} {t_move} {vdd} {t_move + 2u} {v_trip})
@@ -43,59 +43,40 @@ Cw_gclk gclk 0 10f
 Cw_cmp ph_cmp 0 5f
 Cw_dec dec 0 10f
 
-* RAMPS OF X
+* SEARCHES OF X
 * One unit capacitor steps X with PH_STEP by a plate voltage p, about 8.7 mV
-* per volt at X. Each ramp rises fast until the first cycle in which DEC is
-* low, then steps back by more than one fast step and rises slowly through
-* the threshold again. Both start about 22 mV below the resting X - INN and
-* rise 1.5 mV, then 0.1 mV, a cycle, so each finds a threshold up to 12 mV
-* either side of it. The comparator's offset at ff_hot changed by more than
-* 3 mV between the wake at 1.95 V and v_trip, beyond a narrower ramp.
-.param cal_start=-2.53 cal_fast=0.1725e6 cal_back=0.299 cal_slow=0.0115e6
-.param normal_start=-2.53 normal_fast=0.1725e6 normal_back=0.299 normal_slow=0.0115e6
+* per volt at X. In each connection the bench's searcher, which runs in the
+* same Icarus simulation as the logic, sets p from a 9-bit code, one trial a
+* clock: the lowest code (about 25.6 mV below the resting X - INN), the
+* highest (25.5 mV above), then a successive approximation in steps down to
+* 0.0115 V (0.1 mV), and then the step above its result and the result in
+* turn. So each finds a threshold up to 15 mV either side of the rest point
+* with 10 mV to spare, in 13 firings where a ramp took 48. The comparator's
+* offset at ff_hot changed by more than 3 mV between the wake at 1.95 V and
+* v_trip. The normal search is armed three cycles after the change of
+* connection and rests at the lowest code until then.
+.param search_lsb=0.0115
 Vwindow_cal window_cal 0 PWL(0 0 {t_cal} 0 {t_cal + 1n} 1 {t_normal} 1 {t_normal + 1n} 0)
 Vwindow_normal window_normal 0 PWL(0 0 {t_normal} 0 {t_normal + 1n} 1 {t_pause} 1 {t_pause + 1n} 0)
 Vmove_normal move_normal 0 PWL(0 0 {t_normal + 3.2u} 0 {t_normal + 3.2u + 1n} 1 {t_pause} 1 {t_pause + 1n} 0)
-Bslope_cal 0 ramp_cal I = 1u * v(window_cal) * (cal_fast * (1 - v(u_seen_cal)) + cal_slow * v(u_seen_cal))
-Cramp_cal ramp_cal 0 1u
-Rramp_cal ramp_cal 0 1e12
-Bslope_normal 0 ramp_normal I = 1u * v(window_normal) * v(move_normal)
-+ * (normal_fast * (1 - v(u_seen_normal)) + normal_slow * v(u_seen_normal))
-Cramp_normal ramp_normal 0 1u
-Rramp_normal ramp_normal 0 1e12
-Bplate plate 0 V = (v(window_cal) * (cal_start + v(ramp_cal) - cal_back * v(u_seen_cal))
-+ + v(window_normal) * (normal_start + v(ramp_normal) - normal_back * v(u_seen_normal))) * v(ph_step) / v(vdd)
-Xperturb x plate sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-
-* FIRST LOW DECISION OF EACH RAMP
-* DEC is sampled on the falling clock edge, as the logic samples it. The
-* normal ramp is armed only once it moves, three cycles after the change of
-* connection.
 Awindows [window_cal move_normal] [d_window_cal d_move_normal] to_digital_unit
 .model to_digital_unit adc_bridge(in_low=0.5 in_high=0.5)
-Aclock_invert d_clk d_clkb invert
-Adec_invert d_dec d_decb invert
-.model invert d_inverter(rise_delay=1n fall_delay=1n)
-Alow_cal [d_decb d_window_cal] d_low_cal and_gate
-Alow_normal [d_decb d_move_normal] d_low_normal and_gate
-.model and_gate d_and(rise_delay=1n fall_delay=1n)
-Anext_cal [d_low_cal d_seen_cal] d_next_cal or_gate
-Anext_normal [d_low_normal d_seen_normal] d_next_normal or_gate
+Aarm [d_window_cal d_move_normal] d_arm or_gate
 .model or_gate d_or(rise_delay=1n fall_delay=1n)
-Aseen_cal d_next_cal d_clkb d_zero d_zero d_seen_cal null seen_flop
-Aseen_normal d_next_normal d_clkb d_zero d_zero d_seen_normal null seen_flop
-.model seen_flop d_dff(clk_delay=1n set_delay=1n reset_delay=1n)
-Azero d_zero logic_zero
-.model logic_zero d_pulldown
-Aseen_bridge [d_seen_cal d_seen_normal] [u_seen_cal u_seen_normal] to_unit
+Asearch_bridge [d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0] [u_c8 u_c7 u_c6 u_c5 u_c4 u_c3 u_c2 u_c1 u_c0] to_unit
+Bplate plate 0 V = (v(window_cal) + v(window_normal)) * search_lsb
++ * (256 * v(u_c8) + 128 * v(u_c7) + 64 * v(u_c6) + 32 * v(u_c5) + 16 * v(u_c4)
++ + 8 * v(u_c3) + 4 * v(u_c2) + 2 * v(u_c1) + v(u_c0) - 256) * v(ph_step) / v(vdd)
+Xperturb x plate sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 
-* CALIBRATION LOGIC IN ICARUS
+* CALIBRATION LOGIC AND SEARCHER IN ICARUS
 * The divider keeps its calibration connection until t_normal, after the
 * logic has left it. CAL falls on a falling clock edge, as the logic moves it.
 Ain [gclk en pd dec] [d_clk d_en d_pd d_dec] to_digital
 .model to_digital adc_bridge(in_low=0.6 in_high=0.6)
-Alogic [d_clk d_en d_pd d_dec] [d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_half d_cal d_run d_ready d_flag] null calibration
-.model calibration d_cosim simulation="ivlng" sim_args=["$ROOT/build/atimon_cal.vvp"]
+Alogic [d_clk d_en d_pd d_dec d_arm] [d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_half d_cal d_run d_ready d_flag
++ d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0] null calibration
+.model calibration d_cosim simulation="ivlng" sim_args=["$ROOT/build/offset_bench.vvp"]
 Vkeep_cal keep_cal 0 PWL(0 1 {t_normal} 1 {t_normal + 1n} 0)
 Akeep_bridge [keep_cal] [d_keep_cal] to_digital_unit
 Acal_or [d_cal d_keep_cal] d_cal_divider or_gate

@@ -145,7 +145,7 @@ The findings below come from hand calculation on the plan before any block was d
    * - R3-11
      - The normal-mode ramp of the offset bench did not have to cross the threshold by a known margin.
      - minor
-     - Each ramp of the offset bench starts about 22 mV below the rest point, finds the flip at 1.5 mV per cycle, steps back and crosses again at 0.1 mV per cycle. The script fails when DEC never changes on a ramp, is already low at its start, or the normal ramp starts less than 10 mV below its threshold.
+     - Each search of the offset bench first tries the lowest and the highest point of its span (about 25.6 mV either side of the rest point), then approximates the flip in steps down to 0.1 mV, and then tries the step above its result and the result again. The script fails when DEC never changes on a search, when a high decision lies at or above a low one (so a decision that misled the search shows), when the flip is bracketed more widely than 0.3 mV, or when the search reaches less than 10 mV beyond its threshold on either side. Until commit 8b82c56 each was a ramp of 48 cycles, from about 22 mV below the rest point at 1.5 mV and then 0.1 mV per cycle.
      - measurement tests of the offset script
    * - R3-12
      - At fs, 1.4 V and 0 °C with res and cap high the reference carried 5.67 nA and settled in 125.4 µs, and startup_us counted only cycles to READY.

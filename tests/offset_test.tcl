@@ -10,6 +10,7 @@ source [file join [file dirname [info script]] harness.tcl]
 set figures [run_case positive {-calibration 2.7 -normal 3.0 -shift 2.0 -injection 0.4 -hold 0.15 -code 5}]
 expect positive $figures status 0 0
 expect positive $figures residual_mv 0.55 0.65
+expect positive $figures residual_signed_mv 0.55 0.65
 expect positive $figures raw_mv 2.95 3.05
 expect positive $figures mode_gap_mv 0.25 0.35
 expect positive $figures scaling_mv 0.195 0.205
@@ -23,6 +24,7 @@ set figures [run_case negative {-calibration -3.5 -normal -4.0 -shift -3.0 -inje
     -hold -0.12 -v_wake 1.4 -code -6}]
 expect negative $figures status 0 0
 expect negative $figures residual_mv 0.65 0.75
+expect negative $figures residual_signed_mv -0.75 -0.65
 expect negative $figures raw_mv -4.05 -3.95
 expect negative $figures mode_gap_mv -0.55 -0.45
 expect negative $figures scaling_mv 0.466 0.477
@@ -50,13 +52,32 @@ set figures [run_case repeated {-repeat 1}]
 expect repeated $figures status 0 0
 expect repeated $figures residual_mv 0.55 0.65
 
+# THRESHOLD FAR FROM THE REST POINT
+# Rest at 2.4 mV: a threshold 10 mV above it still lies 15.5 mV inside the
+# search's span, and one 15.8 mV above it only 9.7 mV, less than the 10 mV the
+# script asks for.
+set figures [run_case far {-normal 12.4}]
+expect far $figures status 0 0
+expect far $figures raw_mv 12.35 12.45
+expect far $figures residual_mv 9.95 10.05
+expect far $figures residual_signed_mv 9.95 10.05
+set figures [run_case far_below {-normal -7.6}]
+expect far_below $figures status 0 0
+expect far_below $figures residual_signed_mv -10.05 -9.95
+set figures [run_case beyond {-normal 18.2}]
+expect beyond $figures status 1 1
+
 # BAD INPUT
+# misled: one decision of the normal search is turned the wrong way, so the
+# search ends beside the false flip, and one of the two trials after the
+# search reads against it.
 foreach {name options} {
     no_ready {-ready no}
-    start_low {-start_low 1}
     never {-never 1}
-    fast_only {-slow 0}
-    short_span {-normal_start -8.0}
+    short_span {-span 8.0}
+    coarse {-span 102.4}
+    misled {-flip 5}
+    misled_late {-flip 9}
     short_pause {-pause 2.0}
     unsettled {-unsettled 1}
     garbled {-garble 1}

@@ -6,9 +6,10 @@
 
 set names {tight vdd segment ready ph_rst ph_cmp dec x inn vref trim5 trim4 trim3 trim2 trim1 trim0}
 
-# A threshold bracketed more widely than this was crossed only by a fast step.
+# A threshold bracketed more widely than this was not searched to its last
+# step, and each search must reach this far beyond its threshold both ways.
 set resolution_mv 0.3
-set normal_span_mv 10.0
+set span_mv 10.0
 set settled_mv 0.05
 set settled_window 5e-6
 
@@ -74,30 +75,46 @@ proc mean {values} {
     return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
 }
 
-# THRESHOLD OF A RAMP
-# The ramp starts with DEC high, rises fast until DEC falls, steps back and
-# rises slowly. The threshold is the middle of the last high-to-low pair.
-proc threshold {name ramp} {
-    global resolution_mv
-    if {[llength $ramp] < 3} { fail "fewer than three firings on the $name ramp" }
-    if {![lindex $ramp 0 1]} { fail "DEC is already low at the start of the $name ramp" }
-    set pair ""
-    for {set index 1} {$index < [llength $ramp]} {incr index} {
-        set before [lindex $ramp [expr {$index - 1}]]
-        set after [lindex $ramp $index]
-        if {[lindex $before 1] && ![lindex $after 1]} { set pair [list $before $after] }
+# THRESHOLD OF A SEARCH
+# The bench's searcher tries the lowest and the highest X - INN of its span,
+# then approximates the threshold from the top bit down. The threshold is the
+# middle between the highest X - INN with DEC high and the lowest with DEC
+# low, which must be the adjacent steps of one fine bracket, with the span
+# reaching at least span_mv beyond the threshold on both sides.
+proc threshold {name search} {
+    global resolution_mv span_mv
+    if {[llength $search] < 3} { fail "fewer than three firings on the $name search" }
+    set high ""
+    set low ""
+    set lowest ""
+    set highest ""
+    foreach firing $search {
+        lassign $firing row decision difference
+        if {$lowest eq "" || $difference < $lowest} { set lowest $difference }
+        if {$highest eq "" || $difference > $highest} { set highest $difference }
+        if {$decision} {
+            if {$high eq "" || $difference > [lindex $high 2]} { set high $firing }
+        } elseif {$low eq "" || $difference < [lindex $low 2]} {
+            set low $firing
+        }
     }
-    if {$pair eq ""} { fail "DEC never changes on the $name ramp" }
-    lassign $pair before after
-    set width_mv [expr {1e3 * ([lindex $after 2] - [lindex $before 2])}]
+    if {$high eq "" || $low eq ""} { fail "DEC never changes on the $name search" }
+    set width_mv [expr {1e3 * ([lindex $low 2] - [lindex $high 2])}]
     if {$width_mv <= 0} {
-        fail [format "DEC on the %s ramp is high at %.3f mV and low at %.3f mV below it" \
-            $name [expr {1e3 * [lindex $before 2]}] [expr {1e3 * [lindex $after 2]}]]
+        fail [format "DEC on the %s search is high at %.3f mV and low at %.3f mV, not above it" \
+            $name [expr {1e3 * [lindex $high 2]}] [expr {1e3 * [lindex $low 2]}]]
     }
     if {$width_mv > $resolution_mv} {
-        fail [format "the %s ramp crossed its threshold only in %.3f mV steps" $name $width_mv]
+        fail [format "the %s search brackets its threshold only to %.3f mV" $name $width_mv]
     }
-    return [list [expr {([lindex $before 2] + [lindex $after 2]) / 2}] [lindex $after 0]]
+    set threshold [expr {([lindex $high 2] + [lindex $low 2]) / 2}]
+    foreach {side reach} [list below [expr {$threshold - $lowest}] above [expr {$highest - $threshold}]] {
+        if {1e3 * $reach < $span_mv} {
+            fail [format "the %s search reaches only %.3f mV %s its threshold, less than %.0f mV" \
+                $name [expr {1e3 * $reach}] $side $span_mv]
+        }
+    }
+    return [list $threshold [lindex $low 0]]
 }
 
 # SHIFT SET AT WAKE
@@ -123,11 +140,6 @@ lassign [threshold calibration [segment_firings 3]] calibration_threshold
 set normal [segment_firings 4]
 lassign [threshold normal $normal] normal_threshold flip_row
 set v_trip [value vdd $flip_row]
-set normal_start [lindex $normal 0 2]
-if {1e3 * ($normal_threshold - $normal_start) < $normal_span_mv} {
-    fail [format "the normal ramp starts %.3f mV below its threshold, less than %.0f mV" \
-        [expr {1e3 * ($normal_threshold - $normal_start)}] $normal_span_mv]
-}
 
 # SETTLED REFERENCE
 set last_row [expr {$rows - 1}]
@@ -147,13 +159,13 @@ if {1e3 * abs($vref_settled - [value vref $earlier]) > $settled_mv} {
 }
 
 # HOLD OF VREF ON INN
-# Read on the slow part of the normal ramp, from the first low decision on.
+# Read on the normal search from its first low decision on.
 set hold_worst ""
-set slow 0
+set seen_low 0
 foreach firing $normal {
     lassign $firing row decision difference hold
-    if {!$decision} { set slow 1 }
-    if {!$slow} continue
+    if {!$decision} { set seen_low 1 }
+    if {!$seen_low} continue
     set deviation [expr {[value inn $hold] - $vref_settled}]
     if {$hold_worst eq "" || abs($deviation) > abs($hold_worst)} { set hold_worst $deviation }
 }
@@ -166,6 +178,7 @@ foreach bit {trim4 trim3 trim2 trim1 trim0} {
 set code [expr {[high trim5 $flip_row] ? $magnitude : -$magnitude}]
 
 puts [format "residual_mv = %.3f" [expr {1e3 * abs($normal_threshold - $searched)}]]
+puts [format "residual_signed_mv = %.3f" [expr {1e3 * ($normal_threshold - $searched)}]]
 puts [format "raw_mv = %.3f" [expr {1e3 * $normal_threshold}]]
 puts [format "scaling_mv = %.3f" [expr {1e3 * $shift * (1 - $v_trip / $v_wake)}]]
 puts [format "mode_gap_mv = %.3f" [expr {1e3 * ($normal_threshold - $calibration_threshold)}]]

@@ -5,9 +5,12 @@
 # build/tests/offset through tests/harness.tcl. DEC is 1 while X - INN is below
 # -calibration (mV) in the calibration connection and below -normal in the
 # normal one. The search left X - INN at -shift plus -injection at rest,
-# -injection being X - INN at zero shift. Each ramp moves X - INN as the bench
-# does: fast until DEC is first low, then back and slowly up. The ramps start
-# off the grid of the thresholds, so each threshold is read to within 0.05 mV.
+# -injection being X - INN at zero shift. Each search moves X - INN as the
+# bench's searcher does: the lowest and the highest code of a 9-bit span of
+# +-span (mV), then a successive approximation from the top bit down, one
+# trial a firing, and then the step above its result and the result in turn.
+# The normal search rests at the lowest code for three firings first. The grid of each search lies off the
+# thresholds, so each threshold is read to within half a step (span/256).
 # In the normal connection INN sits -hold (mV, a list taken in turn, one value
 # a firing) above the settled VREF before PH_RST falls, and drops by -step
 # (mV) when the hold switch opens. TIGHT, the first column, rises at -tight
@@ -15,8 +18,8 @@
 
 array set option {
     -calibration 2.7 -normal 3.0 -shift 2.0 -injection 0.4 -hold 0.15 -step 0.3
-    -v_wake 1.8 -v_trip 1.62 -code 5 -normal_start -14.0 -slow 1
-    -ready yes -start_low 0 -never 0 -pause 20.0 -unsettled 0
+    -v_wake 1.8 -v_trip 1.62 -code 5 -span 25.6 -flip none
+    -ready yes -never 0 -pause 20.0 -unsettled 0
     -garble 0 -repeat 0 -backwards 0 -tight 75.0
 }
 set out_path [lindex $argv 0]
@@ -24,8 +27,8 @@ array set option [lrange $argv 1 end]
 
 # SEGMENTS (us), as in benches/offset.sp
 set t_ready 87.0
-set starts {0.0 87.2 92.2 96.2 144.0 192.25}
-set t_end [expr {192.25 + $option(-pause)}]
+set starts {0.0 87.2 92.2 96.2 109.0 125.25}
+set t_end [expr {125.25 + $option(-pause)}]
 set step 0.125
 set vref 0.142
 
@@ -38,20 +41,20 @@ proc segment_at {t} {
     return $segment
 }
 
-# X - INN (mV) and INN offset of each firing, and the decisions
+# X - INN (mV) and INN offset of each firing, and the decisions. -flip turns
+# the decision of that trial of the normal search the other way.
 set searched [expr {$option(-shift) + $option(-injection)}]
 set firing_index 0
-set ramp_index 0
-set ramp_seen -1
-set ramp_segment -1
-set ramp_value 0.0
+set search_index 0
+set search_segment -1
+set code 0
 proc next_firing {segment} {
-    global option searched firing_index ramp_index ramp_seen ramp_segment ramp_value
+    global option searched firing_index search_index search_segment code best
     set hold 0.0
-    if {$segment != $ramp_segment} {
-        set ramp_segment $segment
-        set ramp_index 0
-        set ramp_seen -1
+    if {$segment != $search_segment} {
+        set search_segment $segment
+        set search_index [expr {$segment == 4 ? -3 : 0}]
+        set code 0
     }
     switch $segment {
         0 { set difference [expr {$firing_index == 0 ? $option(-injection) : $searched + 3.0 / (1 + $firing_index)}] }
@@ -59,25 +62,33 @@ proc next_firing {segment} {
         2 { set difference [expr {$searched * $option(-v_trip) / $option(-v_wake)}] }
         3 - 4 {
             if {$segment == 3} {
-                lassign [list [expr {$searched - 22.013}] 1.5 1.9 0.1 $option(-calibration)] start fast back slow threshold
+                lassign [list [expr {$searched - 0.013}] $option(-calibration)] rest threshold
             } else {
-                lassign [list [expr {$option(-normal) + $option(-normal_start) - 0.027}] 1.5 1.9 0.1 $option(-normal)] start fast back slow threshold
+                lassign [list [expr {$searched - 0.027}] $option(-normal)] rest threshold
                 set holds $option(-hold)
-                set hold [lindex $holds [expr {$ramp_index % [llength $holds]}]]
+                set hold [lindex $holds [expr {($search_index + 3) % [llength $holds]}]]
                 if {$option(-never)} { set threshold 1e3 }
             }
-            if {$ramp_seen < 0 || !$option(-slow)} {
-                set ramp_value [expr {$start + $fast * $ramp_index}]
-            } elseif {$ramp_index == $ramp_seen + 1} {
-                set ramp_value [expr {$ramp_value - $back}]
-            } else {
-                set ramp_value [expr {$ramp_value + $slow}]
-            }
-            set difference $ramp_value
+            set difference [expr {$rest + $option(-span) * ($code - 256) / 256.0}]
             set decision [expr {$difference < $threshold}]
-            if {$option(-start_low) && $segment == 4 && $ramp_index == 0} { set decision 0 }
-            if {!$decision && $ramp_seen < 0} { set ramp_seen $ramp_index }
-            incr ramp_index
+            if {$segment == 4 && $search_index == $option(-flip)} { set decision [expr {!$decision}] }
+            # The searcher's next code, as the bench's searcher sets it
+            if {$search_index == 0} {
+                set code 511
+            } elseif {$search_index == 1} {
+                set code 256
+            } elseif {$search_index >= 2 && $search_index <= 10} {
+                set bit [expr {10 - $search_index}]
+                if {!$decision} { set code [expr {$code & ~(1 << $bit)}] }
+                if {$bit > 0} { set code [expr {$code | (1 << ($bit - 1))}] }
+                if {$bit == 0} {
+                    set best $code
+                    set code [expr {min($best + 1, 511)}]
+                }
+            } elseif {$search_index > 10} {
+                set code [expr {$code == $best ? min($best + 1, 511) : $best}]
+            }
+            incr search_index
             incr firing_index
             return [list $difference $hold $decision]
         }
@@ -107,7 +118,7 @@ for {set row 0} {$row <= $rows} {incr row} {
     set ph_rst [expr {$running && $phase >= 0.5 ? 0.0 : $vdd}]
     set ph_cmp [expr {$running && $phase >= 0.625 && $phase < 0.875 ? $vdd : 0.0}]
     set ready [expr {$option(-ready) eq "yes" && $t >= $t_ready}]
-    set vref_now [expr {$segment == 5 && $option(-unsettled) ? $vref + 2e-5 * ($t - 192.25) : $vref}]
+    set vref_now [expr {$segment == 5 && $option(-unsettled) ? $vref + 2e-5 * ($t - 125.25) : $vref}]
 
     set magnitude [expr {abs($option(-code))}]
     set values [list [expr {$t >= $option(-tight) ? 1.0 : 0.0}] $vdd $segment [expr {$ready ? $vdd : 0.0}] $ph_rst $ph_cmp \
