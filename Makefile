@@ -8,7 +8,7 @@ comma := ,
 empty :=
 space := $(empty) $(empty)
 
-.PHONY: all logic kitcells layout refsweep tt corners crossings spread slice plots check test clean
+.PHONY: all logic kitcells layout refsweep tt corners crossings spread area slice plots check test clean
 
 all: logic build/offset_bench.vvp
 
@@ -116,6 +116,14 @@ spread: all layout
 	  echo "commit: $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches layout || echo ' with uncommitted changes')"; \
 	  echo "options: reltol=1e-4"; grep -h "^Not a sign-off" build/signoff/spread/*.log | sort -u; } > runs/spread/run.txt
 
+# Device areas of every block, and the drawn area of the blocks not yet drawn
+# estimated from the three drawn ones (their extracted areas from signoff run).
+DRAWN_AREAS := strongarm=1389.4 srlatch=248.24 trimdac=10717
+KIT_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
+area: logic
+	tclsh tools/area.tcl -lef $(KIT_LEF) $(foreach cell,$(DRAWN_AREAS),-drawn $(cell)) \
+	    ref3t scdiv phasegen atimon_cal_gates strongarm srlatch trimdac atimon -- cells/*.spice build/atimon_cal_gates.spice
+
 slice: all layout
 	$(SIGNOFF) sim $(CONFIG) slice --corner tt --samples 0 -j 1
 
@@ -143,6 +151,7 @@ check: all
 	tclsh tests/monitor_test.tcl
 	tclsh tests/offset_test.tcl
 	tclsh tests/spread_test.tcl
+	tclsh tests/area_test.tcl
 
 # Every configuration in signoff/ is run whole. The small ones run beside the
 # whole-macro one, whose power run starts first and ends last.
