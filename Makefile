@@ -128,6 +128,7 @@ slice: all layout
 	$(SIGNOFF) sim $(CONFIG) slice --corner tt --samples 0 -j 1
 
 PYTHON_EXE ?= python3
+VALUES_CSV ?= build/signoff/atimon/spec/values.csv
 MONITOR_CSV ?= $(firstword $(wildcard build/signoff/atimon.sim.monitor/spec/monitor/tt*/monitor.csv))
 
 plots: layout
@@ -137,6 +138,9 @@ plots: layout
 	tclsh tools/plot.tcl refsweep runs/refsweep/refsweep.csv doc/plots/vref_temperature.png
 	test -n "$(MONITOR_CSV)" || { echo "plots: run make tt first"; exit 1; }
 	tclsh tools/plot.tcl monitor $(MONITOR_CSV) doc/plots/monitor_tt.png
+	tclsh tools/plot.tcl startup $(MONITOR_CSV) doc/plots/startup_tt.png
+	test -f $(VALUES_CSV) || { echo "plots: run make test first"; exit 1; }
+	tclsh tools/plot.tcl trips $(VALUES_CSV) doc/plots/trip_temperature.png
 
 # TESTS
 check: all

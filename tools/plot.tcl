@@ -72,7 +72,7 @@ proc write_png {draw path} {
 }
 
 lassign $argv kind input output
-if {$output eq ""} { fail "usage: plot.tcl refsweep|monitor INPUT OUT.png" }
+if {$output eq ""} { fail "usage: plot.tcl refsweep|monitor|startup|trips INPUT OUT.png" }
 if {![file readable $input]} { fail "cannot read $input" }
 
 switch -- $kind {
@@ -123,6 +123,62 @@ switch -- $kind {
         append draw [curve $flag 0 $end 1.1 2.0 firebrick]
         append draw [legend 0 "VDD" steelblue]
         append draw [legend 1 "FLAG (low at 1.2, high at 1.3)" firebrick]
+        write_png $draw $output
+    }
+    startup {
+        # WAKE-UP
+        source [file join [file dirname [info script]] wrdata.tcl]
+        set rows [read_wrdata $input {vdd segment clk en ready flag run vref ph_cmp cal}]
+        set reference {}
+        set ready {}
+        set run {}
+        set next 0.0
+        for {set row 0} {$row < $rows} {incr row} {
+            set time [expr {[value time $row] * 1e6}]
+            if {$time > 100} break
+            if {$time < $next} continue
+            set next [expr {$time + 0.2}]
+            lappend reference $time [expr {1e3 * [value vref $row]}]
+            lappend ready $time [expr {[high ready $row] ? 60 : 20}]
+            lappend run $time [expr {[high run $row] ? 100 : 40}]
+        }
+        if {[llength $reference] < 20} { fail "too few rows in $input" }
+        set draw [frame "Wake-up at tt, comparator and DAC extracted" "time (us)" "VREF (mV)" \
+            0 100 0 160 {0 20 40 60 80 100} {0 40 80 120 160}]
+        append draw [curve $reference 0 100 0 160 steelblue]
+        append draw [curve $run 0 100 0 160 darkorange]
+        append draw [curve $ready 0 100 0 160 firebrick]
+        append draw [legend 0 "VREF" steelblue]
+        append draw [legend 1 "RUN (low at 40, high at 100)" darkorange]
+        append draw [legend 2 "READY (low at 20, high at 60)" firebrick]
+        write_png $draw $output
+    }
+    trips {
+        # TRIP POINT OVER CORNERS AND TEMPERATURE
+        # trip_point rows of a signoff run's spec/values.csv, one per corner and temperature
+        set handle [open $input]
+        gets $handle header
+        if {$header ne "row,where,value,unit,netlist"} { fail "unexpected header in $input" }
+        while {[gets $handle line] >= 0} {
+            lassign [split $line ,] row where value
+            if {$row ne "trip_point"} continue
+            if {![regexp {^(\w+) temp=(\d+)$} $where -> corner temp] || ![string is double -strict $value]} {
+                fail "unparsed trip_point line in $input: $line"
+            }
+            lappend points($corner) $temp [expr {1e3 * $value}]
+        }
+        close $handle
+        set draw [frame "Trip point, comparator and DAC extracted" "temperature (C)" \
+            "trip point (mV)" 0 85 1539 1701 {0 27 85} {1539 1580 1620 1660 1701}]
+        set index 0
+        foreach corner {ss_cold tt ff_hot} colour {steelblue forestgreen firebrick} {
+            if {![info exists points($corner)] || [llength $points($corner)] < 4} {
+                fail "fewer than two temperatures at $corner in $input"
+            }
+            append draw [curve [lsort -stride 2 -integer $points($corner)] 0 85 1539 1701 $colour]
+            append draw [legend $index $corner $colour]
+            incr index
+        }
         write_png $draw $output
     }
     default { fail "unknown plot $kind" }
