@@ -40,12 +40,6 @@ proc summary {values} {
     return [list $count $mean $sigma $low $high]
 }
 
-proc rms {values} {
-    set squares 0.0
-    foreach value $values { set squares [expr {$squares + $value ** 2}] }
-    return [expr {sqrt($squares / [llength $values])}]
-}
-
 source [file join [file dirname [info script]] runlog.tcl]
 
 # Values of one figure of one bench, by corner, from its sample runs (or its
@@ -75,7 +69,7 @@ proc main {argv} {
     set vrefs [collect $folders refstart vref_final_mv 1]
     set ratios [collect $folders ratio ratio_k 1]
     set raws [collect $folders offset raw_mv 1]
-    set residuals [collect $folders offset residual_mv 1]
+    set residuals [collect $folders offset residual_signed_mv 1]
     set lsbs [collect $folders trim lsb_mv_1v4 0]
     set supplies {tt 1.8 ss_cold 1.4 ff_hot 1.95}
 
@@ -90,7 +84,8 @@ proc main {argv} {
 
     # CONTRIBUTORS AT VDD
     # Each term is referred to VDD by the gain 1.62 V / VREF. The residual is
-    # the rms of its magnitudes, which holds the quantisation of the search.
+    # the sigma of its signed values, which holds the quantisation of the
+    # search; its mean moves every trip alike and is no spread.
     lappend lines "" "| Corner | VREF mV | Offset scaling mV | Divider ratio mV | Residual mV | Quantisation mV | Root sum square mV | Trip sigma mV | Unexplained mV |" "|---|---|---|---|---|---|---|---|---|"
     dict for {corner values} $trips {
         foreach {name table} [list VREF $vrefs ratio $ratios offset $raws residual $residuals LSB $lsbs] {
@@ -105,7 +100,7 @@ proc main {argv} {
         set term_offset [expr {[lindex [summary [dict get $raws $corner]] 2] * $scaling * $gain}]
         lassign [summary [dict get $ratios $corner]] - ratio ratio_sigma
         set term_ratio [expr {1620.0 * $ratio_sigma / $ratio}]
-        set term_residual [expr {[rms [dict get $residuals $corner]] * $gain}]
+        set term_residual [expr {[lindex [summary [dict get $residuals $corner]] 2] * $gain}]
         set lsb [expr {[lindex [dict get $lsbs $corner] 0] * 1.62 / 1.4}]
         set term_quantisation [expr {$lsb / sqrt(12.0) * $gain}]
         set total [expr {sqrt($term_vref ** 2 + $term_offset ** 2 + $term_ratio ** 2 + $term_residual ** 2)}]
