@@ -182,3 +182,7 @@ The trim DAC's own bench carried the old divider
 CI spent a quarter of each offset run and half of each monitor ramp on what no row reads
   The offset bench ran the 72-cycle wait at reltol=1e-4, although the comparator cannot fire before RUN rises. It now tightens the tolerance at 75 µs with ngspice's stop and resume, and its measurement fails if a firing comes first. Seed 1 at tt gave the same figures to the microvolt as a run at reltol=1e-4 throughout (residual 1.982 mV, mode gap −0.078 mV), against 1.868 mV and +0.036 mV at the default tolerance, and over the thirty samples of CI the worst residual, raw offset and mode gap at each corner came out as in the CI run before the change, to within 1 µV. The offset runs took 287 s to 423 s in CI, against 351 s to 377 s before, under a different load, so the saving was not measured cleanly. The first try stopped on the RUN bridge's output, which the deck did not save, and then on a voltage condition that stayed true after the resume, so every step stopped; the stop is now deleted once it has fired. The monitor ramp ran at 1 mV per clock from 1.75 V, 50 clocks above the top of the trip window; it now steps 5 mV per clock down to 1.70 V, and the trip at tt is still 1.6185 V.
   Run: offset at tt, nominal and seed 1, at both tolerances (scratch decks from signoff sim) and signoff sim of the new deck; monitor at tt (signoff sim), 202 s with the new ramp beside other runs; both with the comparator, latch and DAC extracted and the other blocks schematic.
+
+A wait-only boost of the reference gave back its time in overshoot
+  startup_stretch asks for 20 µs, which leaves a wait of about 11 cycles, so the reference must settle within about 7.3 µs with the wait load. Three boosts that are on only at the start of the wait were tried on a copy of ref3t behind the PD header: a PMOS of 0.42/20 from the header into VG for 4 µs, and a native device of 25/0.5 beside M3 for 5 µs and for 2 µs. The slowest settling, at fs, 1.4 V and 0 °C, went from 47.5 µs to 31.3 µs, 22.8 µs and 19.8 µs. The native boost charges C_REF, C_X and C_H quickly but lifts VREF by 10 mV to 21 mV, because the reference's output rises with its current, and once the boost stops that excess drains through M1 at the weak corner's own current in about 18 µs, whatever the boost's length. The PMOS boost lifts VREF less but loses its current at 1.4 V. None went into the macro, and the best would give about 38.8 µs from EN. startup_stretch stays printed at 80.8 µs (signoff/pending).
+  Run: refstart of each variant at tt, ss_cold, ff_hot and the two slowest crossings, schematic reference (runs/startup).
