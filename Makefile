@@ -8,7 +8,7 @@ comma := ,
 empty :=
 space := $(empty) $(empty)
 
-.PHONY: all logic kitcells layout refsweep tt corners crossings spread slice plots check test clean
+.PHONY: all logic kitcells layout refsweep tt corners crossings spread noise slice plots check test clean
 
 all: logic build/offset_bench.vvp
 
@@ -116,6 +116,16 @@ spread: all layout
 	  echo "commit: $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches layout || echo ' with uncommitted changes')"; \
 	  echo "options: reltol=1e-4"; grep -h "^Not a sign-off" build/signoff/spread/*.log | sort -u; } > runs/spread/run.txt
 
+# .noise of the reference at one corner against the closed form of tools/noise.tcl, from the
+# operating point that the bench writes. ss and ff stand for the locked corners ss_cold and ff_hot.
+CORNER ?= tt
+NOISE_CORNER := $(or $(filter ss_cold ff_hot,$(CORNER)),$(if $(filter ss,$(CORNER)),ss_cold),$(if $(filter ff,$(CORNER)),ff_hot),$(filter tt,$(CORNER)))
+noise: all
+	@test -n "$(NOISE_CORNER)" || { echo "noise: CORNER must be tt, ss, ff, ss_cold or ff_hot"; exit 1; }
+	rm -rf build/signoff/noise/$(NOISE_CORNER)
+	$(SIGNOFF) sim $(CONFIG) refnoise --corner $(NOISE_CORNER) --schematic --samples 0 -j 1 --out build/signoff/noise/$(NOISE_CORNER)
+	tclsh tools/noisetable.tcl build/signoff/noise/$(NOISE_CORNER)/spec/refnoise/*
+
 slice: all layout
 	$(SIGNOFF) sim $(CONFIG) slice --corner tt --samples 0 -j 1
 
@@ -143,6 +153,7 @@ check: all
 	tclsh tests/monitor_test.tcl
 	tclsh tests/offset_test.tcl
 	tclsh tests/spread_test.tcl
+	tclsh tests/noise_test.tcl
 
 # Every configuration in signoff/ is run whole. The small ones run beside the
 # whole-macro one, whose power run starts first and ends last.

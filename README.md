@@ -81,6 +81,8 @@ The project is judged by `signoff`, the sign-off command installed on the chip m
 | `make spread` | runs the whole monitor on 30 mismatch samples at tt, ss_cold and ff_hot at reltol = 1e-4, with each block's own mismatch runs, into runs/spread/ (`SPREAD_SAMPLES=` and `OFFSET_SAMPLES=` change the counts) |
 | `make kitcells` | rewrites signoff/include/kitcells.toml, the kit cells that are simulated from their layouts |
 | `make slice` | times ten cycles of the whole circuit with the logic as gates |
+| `make noise CORNER=ss` | runs .noise of the reference at one corner on the schematic and compares each run with the closed form (CORNER is tt by default, ss and ff stand for ss_cold and ff_hot, and those names are accepted too) |
+| `tclsh tools/noise.tcl OPFILE` | the reference's closed-form thermal and flicker noise, integrated over its dominant pole, from the operating point that the refnoise bench writes to refnoise.op in its run folder |
 | `make plots` | redraws the datasheet curves from runs/refsweep and the last tt monitor run, and the layout plots from build/gds |
 
 `.ci/run` installs what is missing, builds from source and runs `make test`. It needs ngspice 45, Icarus Verilog 13, Yosys with read_slang, Verilator, Magic, Netgen, KLayout, tclsh with tcllib, the sky130A PDK in `$PDK_ROOT`, and `signoff`. `make plots` also needs ImageMagick and the klayout Python module in `$PYTHON_EXE`.
