@@ -8,7 +8,7 @@ comma := ,
 empty :=
 space := $(empty) $(empty)
 
-.PHONY: all logic kitcells layout refsweep tt corners crossings spread area slice plots check test clean
+.PHONY: all logic kitcells layout refsweep tt corners crossings spread area noise slice plots check test clean
 
 all: logic build/offset_bench.vvp
 
@@ -124,6 +124,16 @@ area: logic
 	tclsh tools/area.tcl -lef $(KIT_LEF) $(foreach cell,$(DRAWN_AREAS),-drawn $(cell)) \
 	    ref3t scdiv phasegen atimon_cal_gates strongarm srlatch trimdac atimon -- cells/*.spice build/atimon_cal_gates.spice
 
+# .noise of the reference at one corner against the closed form of tools/noise.tcl, from the
+# operating point that the bench writes. ss and ff stand for the locked corners ss_cold and ff_hot.
+CORNER ?= tt
+NOISE_CORNER := $(or $(filter ss_cold ff_hot,$(CORNER)),$(if $(filter ss,$(CORNER)),ss_cold),$(if $(filter ff,$(CORNER)),ff_hot),$(filter tt,$(CORNER)))
+noise: all
+	@test -n "$(NOISE_CORNER)" || { echo "noise: CORNER must be tt, ss, ff, ss_cold or ff_hot"; exit 1; }
+	rm -rf build/signoff/noise/$(NOISE_CORNER)
+	$(SIGNOFF) sim $(CONFIG) refnoise --corner $(NOISE_CORNER) --schematic --samples 0 -j 1 --out build/signoff/noise/$(NOISE_CORNER)
+	tclsh tools/noisetable.tcl build/signoff/noise/$(NOISE_CORNER)/spec/refnoise/*
+
 slice: all layout
 	$(SIGNOFF) sim $(CONFIG) slice --corner tt --samples 0 -j 1
 
@@ -156,6 +166,7 @@ check: all
 	tclsh tests/offset_test.tcl
 	tclsh tests/spread_test.tcl
 	tclsh tests/area_test.tcl
+	tclsh tests/noise_test.tcl
 
 # Every configuration in signoff/ is run whole. The small ones run beside the
 # whole-macro one, whose power run starts first and ends last.
