@@ -143,6 +143,8 @@ check: all
 	tclsh tests/monitor_test.tcl
 	tclsh tests/offset_test.tcl
 	tclsh tests/spread_test.tcl
+	tclsh tests/logic_test.tcl
+	tclsh tests/flow_test.tcl
 
 # Every configuration in signoff/ is run whole. The small ones run beside the
 # whole-macro one, whose power run starts first and ends last.

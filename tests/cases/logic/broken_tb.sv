@@ -1,0 +1,5 @@
+module broken_tb;
+  initial begin
+    $display("logic failures = 0")
+  end
+endmodule
