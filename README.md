@@ -81,6 +81,8 @@ The project is judged by `signoff`, the sign-off command installed on the chip m
 | `make spread` | runs the whole monitor on 30 mismatch samples at tt, ss_cold and ff_hot at reltol = 1e-4, with each block's own mismatch runs, into runs/spread/ (`SPREAD_SAMPLES=` and `OFFSET_SAMPLES=` change the counts) |
 | `make kitcells` | rewrites signoff/include/kitcells.toml, the kit cells that are simulated from their layouts |
 | `make slice` | times ten cycles of the whole circuit with the logic as gates |
+| `tclsh tools/logic.tcl` | runs the reset test and the self-checking bench of the logic in Icarus, in build/logic |
+| `tclsh tools/flow.tcl` | takes the logic through the OpenROAD flow in build/flow and prints its violations and slacks |
 | `make plots` | redraws the datasheet curves from runs/refsweep and the last tt monitor run, and the layout plots from build/gds |
 
 `.ci/run` installs what is missing, builds from source and runs `make test`. It needs ngspice 45, Icarus Verilog 13, Yosys with read_slang, Verilator, Magic, Netgen, KLayout, tclsh with tcllib, the sky130A PDK in `$PDK_ROOT`, and `signoff`. `make plots` also needs ImageMagick and the klayout Python module in `$PYTHON_EXE`.
@@ -99,6 +101,24 @@ Times on this machine, one ngspice thread each. The run times are the wall-clock
 
 The whole CI is still over its 30 minute aim, which stands in signoff/pending. It took 2563 s in the CI run of commit 7a03a55. The offset deck now runs the 72-cycle wait at the default tolerance, and the monitor's ramp crosses the 50 mV above the trip window five times faster, with the same figures. The thirty offset runs (about 175 minutes of CPU) still set it.
 
+## Logic
+
+The calibration logic (rtl/atimon_cal.sv) is checked in three ways. tests/logic/atimon_cal_tb.sv runs the search against an ideal comparator, on the RTL and on the synthesised gates. The reset test, tests/logic/atimon_cal_reset_tb.sv, clocks the RTL through a model of the clock gate and resets it 25 times, by EN and by PD, at every stage of a wake (synchroniser, wait, sign and magnitude cycles, READY and normal mode) with seeded random decisions. It counts the output bits that are unknown an eighth of a period after each edge of the bench clock. The command bench `logic` runs it and the self-checking bench around the model in Icarus and prints unknown_outputs and failures. It exits non-zero while tests/logic/atimon_model_tb.sv is missing, so logic_reset and logic_bench stay pending until that bench lands.
+
+The command bench `flow` takes the logic through the kit's stock OpenROAD flow on sky130hd (flow/config.mk and flow/constraint.sdc) and then times the routed block with its OpenRCX parasitics at ss_100C_1v40 and at ff_n40C_1v95, one corner at a time, with a 5% derate on every delay. Its violations are the sum of the detailed router's check, the antenna check, the flow's KLayout DRC, and the slew and load limits at both corners. The flow's `make lvs` is not used because it fails as installed.
+
+| Figure | Value |
+|---|---|
+| violations | 0 |
+| setup slack at ss_100C_1v40 | 396.423 ns |
+| hold slack at ss_100C_1v40 | 0.394 ns |
+| setup slack at ff_n40C_1v95 | 399.168 ns |
+| hold slack at ff_n40C_1v95 | 0.179 ns |
+| standard-cell area | 1436 µm², 42% of a 60 µm core in an 80 µm die |
+| unknown output bits after reset | 0 in 3578 samples |
+
+The flow figures are from `signoff sim signoff/atimon.toml flow --corner tt` at commit 15b70e7 on 2026-12-26, on the routed layout with extracted parasitics, and the run took 58 s on two cores. The reset count is from `signoff sim signoff/atimon.toml logic --corner tt` at the same commit, read from its command log, because that bench exited non-zero without the model's bench.
+
 ## Departures from the plan
 
 - M3 of the reference is the kit's native nfet_03v3_nvt. The specification asks for nfet_01v8 and nfet_01v8_lvt, but an nfet_01v8_lvt of 400 µm with its gate on its source passed only 23 pA at ss and 0 °C and 1.0 nA at tt in refstart (schematic, a run made while building; Design failures, Reference), so start-up could not reach 8 nA at ss and 0 °C. This stands in signoff/pending.
@@ -116,6 +136,7 @@ The whole CI is still over its 30 minute aim, which stands in signoff/pending. I
 | cells/ | one block per file, hand-written SPICE (unit capacitor instances typed out by tools/units.tcl), and the top level cells/atimon.spice |
 | layout/ | one Magic script per drawn cell: strongarm, srlatch and trimdac |
 | rtl/ | the calibration logic |
+| flow/ | the OpenROAD flow's configuration and constraints, and the openroad scripts that time and check its result |
 | benches/ | ngspice decks, one per transistor row, the solver settings that the loop decks include, and the co-simulation pins |
 | tools/ | synthesis, gate netlist, measurement, sweep and table scripts in Tcl, and the layout plotter in Python (the klayout module has no Tcl binding) |
 | tests/ | the logic testbench, measurement tests and their generated cases |
