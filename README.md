@@ -87,7 +87,7 @@ The project is judged by `signoff`, the sign-off command installed on the chip m
 | `tclsh tools/flow.tcl` | takes the logic through the OpenROAD flow in build/flow and prints its violations and slacks |
 | `make plots` | redraws the datasheet curves from runs/refsweep and the last tt monitor run, and the layout plots from build/gds |
 
-`.ci/run` installs what is missing, builds from source and runs `make test`. It needs ngspice 45, Icarus Verilog 13, Yosys with read_slang, Verilator, Magic, Netgen, KLayout, tclsh with tcllib, the sky130A PDK in `$PDK_ROOT`, and `signoff`. `make plots` also needs ImageMagick and the klayout Python module in `$PYTHON_EXE`.
+`.ci/run` installs what is missing, builds from source and runs `make test`. It needs ngspice 45, Icarus Verilog 13, Yosys with read_slang, Verilator, Magic, Netgen, KLayout, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, tclsh with tcllib, the sky130A PDK in `$PDK_ROOT`, and `signoff`. `make plots` also needs ImageMagick and the klayout Python module in `$PYTHON_EXE`.
 
 ## Run times
 
