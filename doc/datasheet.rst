@@ -179,10 +179,12 @@ The output latch (13.4 µm by 18.5 µm), mirror-symmetric so that both comparato
 Area
 ----
 
+The drawn blocks' areas come from their extractions. The other analog blocks are not drawn yet, so their areas are estimates from ``make area`` (tools/area.tcl): each device's outline (MOS fingers with their contacted diffusion, resistor bodies, MIM plates) is grown by a margin for spacing, rings and wiring, and the margins are fitted so that the same sum gives the extracted areas of the three drawn blocks (5.3 µm around each MOS or resistor, 4.9 µm around each MIM plate). On the drawn blocks one at a time those margins give 965 µm² for strongarm and 673 µm² for srlatch, so a single block's estimate can be off by a factor of two. The logic's area is that of its routed block from the OpenROAD flow.
+
 .. list-table::
    :header-rows: 1
 
-   * - Cell
+   * - Block
      - Area
      - View
    * - strongarm
@@ -194,5 +196,20 @@ Area
    * - trimdac
      - 10717 µm²
      - extracted
+   * - ref3t
+     - about 4300 µm²
+     - estimate
+   * - scdiv
+     - about 6000 µm²
+     - estimate
+   * - phasegen (mostly its 900 µm delay resistor)
+     - about 7900 µm²
+     - estimate
+   * - atimon_cal and the clock gate
+     - 6400 µm² (80 µm by 80 µm, 1436 µm² of cells)
+     - routed by the OpenROAD flow
+   * - atimon, sum
+     - about 37000 µm²
+     - estimate
 
-The areas are ``CELL.area_um2`` from ``signoff run`` of signoff/strongarm.toml and signoff/trimdac.toml in the CI run named under Figures. The reference, divider, phase generator and logic are not drawn, and their area is not estimated yet.
+The drawn areas are ``CELL.area_um2`` from ``signoff run`` of signoff/strongarm.toml and signoff/trimdac.toml in the CI run named under Figures. The estimates are from ``make area`` at commit 1b9ceb6, and the logic's block from the flow bench (``signoff sim signoff/atimon.toml flow``, commit 15b70e7). Blocks are not yet placed together, so the sum leaves out the space between them.
