@@ -8,9 +8,9 @@ comma := ,
 empty :=
 space := $(empty) $(empty)
 
-.PHONY: all logic kitcells layout refsweep tt corners crossings spread slice plots check test clean
+.PHONY: all logic kitcells layout refsweep tt corners crossings spread model slice plots check test clean
 
-all: logic build/offset_bench.vvp
+all: logic build/offset_bench.vvp build/model_search.vvp build/model_run.vvp
 
 # LOGIC
 logic: build/atimon_cal.vvp build/atimon_cal_gates.spice
@@ -21,6 +21,16 @@ OFFSET_BENCH_SOURCES := benches/cosim/offset_bench_pins.sv benches/cosim/offset_
 build/offset_bench.vvp: $(OFFSET_BENCH_SOURCES)
 	mkdir -p build
 	iverilog -g2012 -s offset_bench_pins -o $@ $(OFFSET_BENCH_SOURCES)
+
+# MODEL
+# The block deck of the model bench searches X with the offset deck's searcher alone.
+build/model_search.vvp: benches/cosim/offset_search.sv
+	mkdir -p build
+	iverilog -g2012 -s offset_search -o $@ $<
+
+build/model_run.vvp: benches/model_run.sv $(wildcard model/*.sv) rtl/atimon_cal.sv
+	mkdir -p build
+	iverilog -g2012 -s atimon_model_run -o $@ $^
 
 build/atimon_cal.vvp: rtl/atimon_cal.sv benches/cosim/atimon_cal_pins.sv
 	mkdir -p build
@@ -116,6 +126,23 @@ spread: all layout
 	  echo "commit: $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches layout || echo ' with uncommitted changes')"; \
 	  echo "options: reltol=1e-4"; grep -h "^Not a sign-off" build/signoff/spread/*.log | sort -u; } > runs/spread/run.txt
 
+# The model bench at one corner, then MODEL_DRAWS draws of the model from the
+# block spreads of runs/spread at the same corner.
+CORNER ?= tt
+MODEL_DRAWS ?= 1000
+model: all layout
+	rm -rf build/signoff/model/$(CORNER)
+	mkdir -p build/signoff/model runs/model/$(CORNER)
+	-$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 0 -j 1 --out build/signoff/model/$(CORNER) \
+	    | tee build/signoff/model/$(CORNER).log
+	tclsh tools/model_spread.tcl build/signoff/model/$(CORNER)/spec/model/$(CORNER) runs/spread/spread.md \
+	    $(CORNER) $(MODEL_DRAWS) runs/model/$(CORNER)/model.md
+	{ echo "command: make model CORNER=$(CORNER) MODEL_DRAWS=$(MODEL_DRAWS)"; date -u +"date: %Y-%m-%d %H:%M UTC"; \
+	  echo "commit: $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches layout model rtl tools || echo ' with uncommitted changes')"; \
+	  echo "view: the draws are the real-number model; its nominal figures and the one monitor run come from the model bench at $(CORNER)"; \
+	  grep -h "^Not a sign-off\|^row " build/signoff/model/$(CORNER).log; \
+	  grep -h "^model " build/signoff/model/$(CORNER).log; } > runs/model/$(CORNER)/run.txt
+
 slice: all layout
 	$(SIGNOFF) sim $(CONFIG) slice --corner tt --samples 0 -j 1
 
@@ -143,6 +170,7 @@ check: all
 	tclsh tests/monitor_test.tcl
 	tclsh tests/offset_test.tcl
 	tclsh tests/spread_test.tcl
+	tclsh tests/model_test.tcl
 
 # Every configuration in signoff/ is run whole. The small ones run beside the
 # whole-macro one, whose power run starts first and ends last.

@@ -1,0 +1,103 @@
+#!/usr/bin/env tclsh
+# tclsh make_table.tcl OUT.csv ?option value ...?
+# Writes a table of an ideal macro in the column pairs of benches/model_blocks.sp,
+# with the cycles that it sets: codes 0, +31, -31 and the two half steps in
+# calibration, a search of X from cycle 6 to 18, then the normal connection at
+# v_trip from cycle 21, code 0 in 22, +31 and -31 in 23 and 24, a search from 25
+# to 37. Every firing has five rows, and X carries a kick after PH_CMP rises.
+
+array set option {
+    -vdd 1.8 -trip 1.62 -vref 0.1437 -ratio 0.0884 -lsb_positive 1.74e-3 -lsb_negative 1.79e-3
+    -half_down 0.93e-3 -half_up 0.90e-3 -offset_wake 0.003 -offset_trip -0.002 -base 0.0004
+    -drop_cycle -1 -garble 0 -disagree 0
+}
+set out_path [lindex $argv 0]
+array set option [lrange $argv 1 end]
+
+proc supply {t} {
+    global option
+    if {$t < 19.2} { return $option(-vdd) }
+    if {$t < 21.2} { return [expr {$option(-vdd) + ($option(-trip) - $option(-vdd)) * ($t - 19.2) / 2.0}] }
+    return $option(-trip)
+}
+
+# X - INN before the firing for a code (sign, steps, half) in either connection
+proc difference {cycle sign steps half} {
+    global option
+    set vdd [supply [expr {$cycle + 0.5}]]
+    if {$sign} {
+        set shift [expr {$vdd * ($steps * $option(-lsb_positive) - $half * $option(-half_down))}]
+    } else {
+        set shift [expr {$vdd * ($half * $option(-half_up) - $steps * $option(-lsb_negative))}]
+    }
+    if {$cycle < 21} { return [expr {$option(-base) + $shift}] }
+    return [expr {$option(-ratio) * $vdd - $option(-vref) + $shift}]
+}
+
+# SEARCHES
+# A bisection of the threshold in steps down to 0.05 mV, from 25.6 mV either side.
+proc search {first threshold center} {
+    set probes {}
+    set low [expr {$center - 0.0256}]
+    set high [expr {$center + 0.0256}]
+    lappend probes $low $high
+    for {set cycle [expr {$first + 2}]} {$cycle <= $first + 12} {incr cycle} {
+        set middle [expr {($low + $high) / 2.0}]
+        lappend probes $middle
+        if {$middle < $threshold} { set low $middle } else { set high $middle }
+    }
+    return $probes
+}
+
+set wake_threshold [expr {$option(-base) + $option(-offset_wake)}]
+set wake_probes [search 6 $wake_threshold $option(-base)]
+set trip_probes [search 25 $option(-offset_trip) [difference 22 0 0 0]]
+
+set handle [open $out_path w]
+set previous_dec 0
+for {set cycle 0} {$cycle < 38} {incr cycle} {
+    set vdd [supply [expr {$cycle + 0.5}]]
+    set cal [expr {$cycle < 21}]
+    set window [expr {($cycle >= 6 && $cycle <= 18) || ($cycle >= 25 && $cycle <= 37)}]
+    switch -- $cycle {
+        2 - 23 { set value [difference $cycle 1 31 0] }
+        3 - 24 { set value [difference $cycle 0 31 0] }
+        4 { set value [difference $cycle 1 0 1] }
+        5 { set value [difference $cycle 0 0 1] }
+        default {
+            if {$cycle >= 6 && $cycle <= 18} {
+                set value [lindex $wake_probes [expr {$cycle - 6}]]
+            } elseif {$cycle >= 25 && $cycle <= 37} {
+                set value [lindex $trip_probes [expr {$cycle - 25}]]
+            } else {
+                set value [difference $cycle 0 0 0]
+            }
+        }
+    }
+    set threshold [expr {$cycle < 21 ? $wake_threshold : $option(-offset_trip)}]
+    set dec [expr {$value < $threshold}]
+    if {$cycle == $option(-disagree)} { set dec [expr {!$dec}] }
+    set inn $option(-vref)
+    set x [expr {$inn + $value}]
+    set rest [expr {$cal ? $inn : 0.0}]
+    set segment [expr {$cycle < 19 ? 0 : ($cycle < 22 ? 1 : 2)}]
+    set rows [list \
+        [list 0.1 0 0 $rest $previous_dec] \
+        [list 0.501 1 0 $x $previous_dec] \
+        [list 0.52 1 0 $x $previous_dec] \
+        [list 0.53 1 1 [expr {$x + 0.005}] $dec] \
+        [list 0.99 1 1 [expr {$x + 0.005}] $dec]]
+    if {$cycle == $option(-drop_cycle)} { set rows [lrange $rows 0 2] }
+    foreach row $rows {
+        lassign $row offset clk ph_cmp x_now dec_now
+        set t [expr {($cycle + $offset) * 1e-6}]
+        set values [list $vdd $segment [expr {$clk * $vdd}] [expr {$cal * $vdd}] [expr {$ph_cmp * $vdd}] \
+            [expr {$dec_now * $vdd}] $x_now $inn $option(-vref) [expr {$window * $vdd}]]
+        set fields {}
+        foreach value $values { lappend fields [format %.9e $t] [format %.9e $value] }
+        if {$option(-garble) && $cycle == 10 && $offset == 0.52} { lset fields 13 nan(x) }
+        puts $handle [join $fields " "]
+    }
+    set previous_dec $dec
+}
+close $handle

@@ -63,6 +63,12 @@ Other figures from the same run:
 | LSB at 1.4 V (trim, extracted DAC) | 2.44 mV | 2.43 mV | 2.45 mV |
 | BP lowest, BN highest (trim, extracted DAC) | −62 mV, 1.897 V | −45 mV, 1.470 V | −79 mV, 2.072 V |
 
+## Model
+
+The real-number model in model/ is the analog core in SystemVerilog, run in Icarus with the calibration RTL unchanged. Each rising clock edge it sets X to VDD·k plus the trim shift (code times the LSB of the active array at the present VDD, less or plus the half step in the magnitude cycles), and DEC to whether X − INN lies below the comparator's threshold. INN is VREF, with its noise drawn per decision. The trip point then follows (VREF + Vos − shift)·C_X/C_A.
+
+Its parameters come from the model bench (tools/model.tcl) at the same corner. The bench runs benches/model_blocks.sp, which is the monitor deck's macro with the logic replaced by fixed codes and a search of X, so a mismatch sample holds the same devices as in the monitor deck. It reads VREF, k, both arrays' LSB and half steps, and the threshold of X − INN in calibration at the wake supply and in normal mode at 1.62 V. The threshold moves linearly with VDD between those two points. The reference noise is the vn_uv of the refnoise deck. The model's wake and ramp follow the monitor deck's supply plan, and trip_err_mv is the distance to the monitor deck's trip on transistors in the same run, with the noise off. The row model_agreement_wake_1v95 repeats this at tt on mismatch seeds 1 and 2 woken at 1.95 V, where seed 2 has a raw offset of +3.9 mV and the code is not zero.
+
 ## Sign-off
 
 The project is judged by `signoff`, the sign-off command installed on the chip machine (`signoff help`). It is a tool the project needs and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
@@ -79,6 +85,7 @@ The project is judged by `signoff`, the sign-off command installed on the chip m
 | `make corners` | runs the whole monitor at ss_cold (1.4 V) and ff_hot (1.95 V), each at 0 °C and 85 °C, four runs at a time (`CORNERS=` and `TEMPS=` narrow it) |
 | `make crossings` | runs the decision, trim and refstart benches at the seven crossings of signoff/crossings.toml, and the whole monitor at four of them, into runs/crossings/ |
 | `make spread` | runs the whole monitor on 30 mismatch samples at tt, ss_cold and ff_hot at reltol = 1e-4, with each block's own mismatch runs, into runs/spread/ (`SPREAD_SAMPLES=` and `OFFSET_SAMPLES=` change the counts) |
+| `make model` | runs the model bench at one corner (`CORNER=`, default tt) and 1000 draws of the model from the block spreads of runs/spread at that corner into runs/model/CORNER/ (`MODEL_DRAWS=` changes the count) |
 | `make kitcells` | rewrites signoff/include/kitcells.toml, the kit cells that are simulated from their layouts |
 | `make slice` | times ten cycles of the whole circuit with the logic as gates |
 | `make plots` | redraws the datasheet curves from runs/refsweep and the last tt monitor run, and the layout plots from build/gds |
