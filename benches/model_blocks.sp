@@ -10,8 +10,9 @@ atimon model parameters: reference, divider ratio, trim steps and comparator thr
 * of X from 6.5 to 18.5
 * 1 supply moves to v_trip over 2 us from 19.2, normal connection from 21
 * 2 normal connection at v_trip: code 0 at 22.5, +31 at 23.5, -31 at 24.5,
-* then a search of X from 25.5 to 37.5
-.param t_move=19.2u t_normal=21.003u t_end=38.6u
+* a search of X from 25.5 to 37.5, and code 0 at 38.5, where VREF has settled
+* at v_trip (it took 9 us at ss_cold)
+.param t_move=19.2u t_normal=21.003u t_end=39.6u
 .param v_trip=1.62
 
 Vsupply vdd 0 PWL(0 {vdd} {t_move} {vdd} {t_move + 2u} {v_trip})
@@ -60,9 +61,13 @@ Xbuf_run a_run 0 0 vdd vdd run sky130_fd_sc_hd__buf_2
 * X, after PH_RST has opened and before PH_CMP fires. A current adds no load
 * to X, where a probe capacitor would move the divider ratio and the kick.
 * The thresholds are read from X - INN at each firing, not from the code.
+* An equal pulse of the other sign 400 ns after the rise, once the latch has
+* decided, takes the charge back. Without it the reset of X to VREF dumped it
+* into the reference, which moved by up to 6 mV at ss_cold.
 .param probe_step=13.4n
 Vwindow window 0 PWL(0 0 6.2u 0 6.201u 1 19.2u 1 19.201u 0 25.2u 0 25.201u 1 38.2u 1 38.201u 0)
 Vpulse pulse 0 PULSE(0 1 0.506u 0.5n 0.5n 7.5n 1u)
+Vreturn return 0 PULSE(0 1 0.906u 0.5n 0.5n 7.5n 1u)
 Awindow [window] [d_arm] to_digital_unit
 .model to_digital_unit adc_bridge(in_low=0.5 in_high=0.5)
 Ain [gclk dec] [d_clk d_dec] to_digital
@@ -71,7 +76,7 @@ Asearch [d_clk d_arm d_dec] [d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0] null 
 .model searcher d_cosim simulation="ivlng" sim_args=["$ROOT/build/model_search.vvp"]
 Asearch_bridge [d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0] [u_c8 u_c7 u_c6 u_c5 u_c4 u_c3 u_c2 u_c1 u_c0] to_unit
 .model to_unit dac_bridge(out_low=0 out_high=1)
-Bprobe 0 x I = v(window) * v(pulse) * probe_step
+Bprobe 0 x I = v(window) * (v(pulse) - v(return)) * probe_step
 + * (256 * v(u_c8) + 128 * v(u_c7) + 64 * v(u_c6) + 32 * v(u_c5) + 16 * v(u_c4)
 + + 8 * v(u_c3) + 4 * v(u_c2) + 2 * v(u_c1) + v(u_c0) - 256)
 

@@ -74,7 +74,7 @@ if {[dict get $figures status] != 0} {
 }
 
 # NEGATIVE WAKE OFFSET, POSITIVE AT THE TRIP
-set figures [figures_of [table swapped {-offset_wake -0.004 -offset_trip 0.0015 -base -0.0003}]]
+set figures [figures_of [table swapped {-offset_wake -0.00403 -offset_trip 0.0015 -base -0.0003}]]
 if {[dict get $figures status] != 0} {
     puts "FAIL swapped: [dict get $figures output]"
     incr failures

@@ -134,8 +134,9 @@ proc threshold {records first last} {
 
 # BLOCK FIGURES
 # Cycles as benches/model_blocks.sp sets them. Trim steps are per volt of the
-# supply at which they were taken, and thresholds are relative to X - INN at
-# code 0 in the same connection, which is what the search moves from.
+# supply at which they were taken, and the wake threshold is relative to X - INN
+# at code 0, which is what the search moves from. VREF and k come from the last
+# cycle, where VREF has settled after the supply moved.
 proc block_figures {path} {
     set records [firings $path]
 
@@ -156,6 +157,8 @@ proc block_figures {path} {
     set positive_trip [expr {[difference [cycle_record $records 23]] - $normal_base}]
     set negative_trip [expr {$normal_base - [difference [cycle_record $records 24]]}]
     lassign [threshold $records 25 37] trip_threshold trip_step
+    set settled [cycle_record $records 38]
+    if {[dict get $settled cal] || [dict get $settled window]} { fail "cycle 38 is not a normal firing at code 0" }
 
     foreach {name value} [list "+31" $positive "-31" $negative "half step on BN" $down "half step on BP" $up] {
         if {$value <= 0} { fail [format "the %s step moves X the wrong way (%.3f mV)" $name [expr {1e3 * $value}]] }
@@ -163,10 +166,10 @@ proc block_figures {path} {
     return [dict create \
         vdd_wake $vdd_wake \
         vdd_trip $vdd_trip \
-        vref [dict get $normal inn] \
+        vref [dict get $settled inn] \
         vref_rest_wake [dict get $zero vref] \
-        vref_rest_trip [dict get $normal vref] \
-        ratio [expr {[dict get $normal x] / $vdd_trip}] \
+        vref_rest_trip [dict get $settled vref] \
+        ratio [expr {[dict get $settled x] / [dict get $settled vdd]}] \
         lsb_positive [expr {$positive / 31.0 / $vdd_wake}] \
         lsb_negative [expr {$negative / 31.0 / $vdd_wake}] \
         half_down [expr {$down / $vdd_wake}] \

@@ -4,7 +4,9 @@
 # with the cycles that it sets: codes 0, +31, -31 and the two half steps in
 # calibration, a search of X from cycle 6 to 18, then the normal connection at
 # v_trip from cycle 21, code 0 in 22, +31 and -31 in 23 and 24, a search from 25
-# to 37. Every firing has five rows, and X carries a kick after PH_CMP rises.
+# to 37 and code 0 again in 38. Every firing has five rows, and X carries a
+# kick after PH_CMP rises. VREF sits 2 mV high in cycles 21 to 30, as it does
+# while it settles after the supply moves.
 
 array set option {
     -vdd 1.8 -trip 1.62 -vref 0.1437 -ratio 0.0884 -lsb_positive 1.74e-3 -lsb_negative 1.79e-3
@@ -55,30 +57,35 @@ set trip_probes [search 25 $option(-offset_trip) [difference 22 0 0 0]]
 
 set handle [open $out_path w]
 set previous_dec 0
-for {set cycle 0} {$cycle < 38} {incr cycle} {
+for {set cycle 0} {$cycle < 39} {incr cycle} {
     set vdd [supply [expr {$cycle + 0.5}]]
     set cal [expr {$cycle < 21}]
     set window [expr {($cycle >= 6 && $cycle <= 18) || ($cycle >= 25 && $cycle <= 37)}]
+    set inn [expr {$cycle >= 21 && $cycle <= 30 ? $option(-vref) + 0.002 : $option(-vref)}]
+    set probe ""
     switch -- $cycle {
         2 - 23 { set value [difference $cycle 1 31 0] }
         3 - 24 { set value [difference $cycle 0 31 0] }
         4 { set value [difference $cycle 1 0 1] }
         5 { set value [difference $cycle 0 0 1] }
         default {
-            if {$cycle >= 6 && $cycle <= 18} {
-                set value [lindex $wake_probes [expr {$cycle - 6}]]
-            } elseif {$cycle >= 25 && $cycle <= 37} {
-                set value [lindex $trip_probes [expr {$cycle - 25}]]
-            } else {
-                set value [difference $cycle 0 0 0]
-            }
+            set value [difference $cycle 0 0 0]
+            if {$cycle >= 6 && $cycle <= 18} { set probe [lindex $wake_probes [expr {$cycle - 6}]] }
+            if {$cycle >= 25 && $cycle <= 37} { set probe [lindex $trip_probes [expr {$cycle - 25}]] }
         }
     }
+    # X follows INN in calibration, where both are reset to VREF, and not in
+    # the normal connection. A search places X - INN itself.
+    if {$probe ne ""} {
+        set x [expr {$inn + $probe}]
+    } elseif {$cal} {
+        set x [expr {$inn + $value}]
+    } else {
+        set x [expr {$option(-vref) + $value}]
+    }
     set threshold [expr {$cycle < 21 ? $wake_threshold : $option(-offset_trip)}]
-    set dec [expr {$value < $threshold}]
+    set dec [expr {$x - $inn < $threshold}]
     if {$cycle == $option(-disagree)} { set dec [expr {!$dec}] }
-    set inn $option(-vref)
-    set x [expr {$inn + $value}]
     set rest [expr {$cal ? $inn : 0.0}]
     set segment [expr {$cycle < 19 ? 0 : ($cycle < 22 ? 1 : 2)}]
     set rows [list \
@@ -92,7 +99,7 @@ for {set cycle 0} {$cycle < 38} {incr cycle} {
         lassign $row offset clk ph_cmp x_now dec_now
         set t [expr {($cycle + $offset) * 1e-6}]
         set values [list $vdd $segment [expr {$clk * $vdd}] [expr {$cal * $vdd}] [expr {$ph_cmp * $vdd}] \
-            [expr {$dec_now * $vdd}] $x_now $inn $option(-vref) [expr {$window * $vdd}]]
+            [expr {$dec_now * $vdd}] $x_now $inn $inn [expr {$window * $vdd}]]
         set fields {}
         foreach value $values { lappend fields [format %.9e $t] [format %.9e $value] }
         if {$option(-garble) && $cycle == 10 && $offset == 0.52} { lset fields 13 nan(x) }
@@ -100,4 +107,11 @@ for {set cycle 0} {$cycle < 38} {incr cycle} {
     }
     set previous_dec $dec
 }
+
+# CLOCK LOW AFTER THE LAST FIRING
+set fields {}
+foreach value [list $vdd 2 0 0 0 [expr {$previous_dec * $vdd}] 0 $option(-vref) $option(-vref) 0] {
+    lappend fields [format %.9e 39.1e-6] [format %.9e $value]
+}
+puts $handle [join $fields " "]
 close $handle
