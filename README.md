@@ -69,6 +69,16 @@ The real-number model in model/ is the analog core in SystemVerilog, run in Icar
 
 Its parameters come from the model bench (tools/model.tcl) at the same corner. The bench runs benches/model_blocks.sp, which is the monitor deck's macro with the logic replaced by fixed codes and a search of X, so a mismatch sample holds the same devices as in the monitor deck. It reads VREF, k, both arrays' LSB and half steps, and the threshold of X − INN in calibration at the wake supply and in normal mode at 1.62 V. The threshold moves linearly with VDD between those two points. The reference noise is the vn_uv of the refnoise deck. The model's wake and ramp follow the monitor deck's supply plan, and trip_err_mv is the distance to the monitor deck's trip on transistors in the same run, with the noise off. The row model_agreement_wake_1v95 repeats this at tt on mismatch seeds 1 and 2 woken at 1.95 V, where seed 2 has a raw offset of +3.9 mV and the code is not zero.
 
+The model bench at commit 567df7e (`signoff sim signoff/atimon.toml model`, 2026-12-26, schematic of ref3t, phasegen and scdiv with the comparator, latch and DAC extracted) read these figures. Each run took about 95 s of block deck and 180 s to 220 s of monitor deck on one core.
+
+| Corner | Model trip | Transistor trip | trip_err_mv | Code | Raw offset |
+|---|---|---|---|---|---|
+| tt | 1.6185 V | 1.6185 V | 0 | 0 | −0.057 mV |
+| ss_cold | 1.5985 V | 1.5985 V | 0 | 0 | 0.616 mV |
+| ff_hot | 1.6365 V | 1.6425 V | 6 (missed, pending) | −1 | −3.237 mV |
+
+A thousand draws of the model at tt (`make model`, runs/model/tt) took 0.95 s against 213 s for the one monitor run beside them. Their sigma of 20.6 mV is above the 12.3 mV of the 30 transistor samples, because the residual column of runs/spread counts the systematic part of the comparator's supply dependence, which the draws then add as an offset that the search cannot see.
+
 ## Sign-off
 
 The project is judged by `signoff`, the sign-off command installed on the chip machine (`signoff help`). It is a tool the project needs and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
