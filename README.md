@@ -69,7 +69,7 @@ The real-number model in model/ is the analog core in SystemVerilog, run in Icar
 
 Its parameters come from the model bench (tools/model.tcl) at the same corner. The bench runs benches/model_blocks.sp, which is the monitor deck's macro with the logic replaced by fixed codes and a search of X, so a mismatch sample holds the same devices as in the monitor deck. It reads VREF, k, both arrays' LSB and half steps, and the threshold of X − INN in calibration at the wake supply and in normal mode at 1.62 V. The threshold moves linearly with VDD between those two points. The reference noise is the vn_uv of the refnoise deck. The model's wake and ramp follow the monitor deck's supply plan, and trip_err_mv is the distance to the monitor deck's trip on transistors in the same run, with the noise off. The row model_agreement_wake_1v95 repeats this at tt on mismatch seeds 1 and 2 woken at 1.95 V, where seed 2 has a raw offset of +3.9 mV and the code is not zero.
 
-The model bench at commit 567df7e (`signoff sim signoff/atimon.toml model`, 2026-12-26, schematic of ref3t, phasegen and scdiv with the comparator, latch and DAC extracted) read these figures. Each run took about 95 s of block deck and 180 s to 220 s of monitor deck on one core.
+The model bench with the deck and tool of commit 567df7e (`signoff sim signoff/atimon.toml model`, 2026-12-26, schematic of ref3t, phasegen and scdiv with the comparator, latch and DAC extracted) read these figures. Each run took about 95 s of block deck and 180 s to 220 s of monitor deck on one core.
 
 | Corner | Model trip | Transistor trip | trip_err_mv | Code | Raw offset |
 |---|---|---|---|---|---|
