@@ -177,6 +177,7 @@ plots: layout
 	tclsh tools/plot.tcl startup $(MONITOR_CSV) doc/plots/startup_tt.png
 	test -f $(VALUES_CSV) || { echo "plots: run make test first"; exit 1; }
 	tclsh tools/plot.tcl trips $(VALUES_CSV) doc/plots/trip_temperature.png
+	tclsh tools/plot.tcl distribution runs/model/tt/model.md doc/plots/model_distribution_tt.png
 
 # TESTS
 check: all

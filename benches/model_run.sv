@@ -108,6 +108,7 @@ module atimon_model_run;
   // COMPARISON AND DRAWS
   real sum, squares, lowest, highest, mean;
   int tripped_draws;
+  int histogram[50];  // 5 mV bins from 1.500 V
 
   initial begin
     need_real("vref", vref);
@@ -158,6 +159,7 @@ module atimon_model_run;
     tripped_draws = 0;
     lowest = 10.0;
     highest = 0.0;
+    foreach (histogram[bin]) histogram[bin] = 0;
     for (int draw = 0; draw < draws; draw++) begin
       real raw;
       dut.core.vref = vref + sigma_vref * `GAUSSIAN;
@@ -172,6 +174,7 @@ module atimon_model_run;
         squares += trip * trip;
         if (trip < lowest) lowest = trip;
         if (trip > highest) highest = trip;
+        if (trip >= 1.5 && trip < 1.75) histogram[int'($floor((trip - 1.5) / 5e-3))]++;
       end
     end
     $display("draws = %0d", draws);
@@ -184,6 +187,7 @@ module atimon_model_run;
       $display("trip_lowest_v = %.4f", lowest);
       $display("trip_highest_v = %.4f", highest);
     end
+    foreach (histogram[bin]) $display("histogram_%0d = %0d", 1500 + 5 * bin, histogram[bin]);
     $finish;
   end
 

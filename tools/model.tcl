@@ -245,11 +245,19 @@ proc main {} {
     set blocks_s [expr {([clock milliseconds] - $start) / 1e3}]
 
     # REFERENCE NOISE
-    # The sigma comes from .noise of the refnoise deck. tools/noise.tcl, given
-    # the operating-point file of that run, is the closed form that replaces it.
+    # The sigma is the closed form of tools/noise.tcl on the operating point
+    # that the refnoise deck writes; its own .noise figure is printed beside it.
+    file delete refnoise.op
     compose [file join $root benches refnoise.sp] refnoise.sp $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)
     set noise [printed [run_ngspice refnoise.sp refnoise.log]]
-    set vn_uv [need $noise vn_uv refnoise]
+    set vn_noise_uv [need $noise vn_uv refnoise]
+    if {![file readable refnoise.op]} { fail "the refnoise deck wrote no refnoise.op" }
+    if {[catch {exec tclsh [file join $root tools noise.tcl] refnoise.op 2>@1} output]} {
+        fail "tools/noise.tcl failed: $output"
+    }
+    if {![regexp -line {^total_uv = (\S+)$} $output -> vn_uv] || ![string is double -strict $vn_uv]} {
+        fail "tools/noise.tcl printed no total_uv"
+    }
 
     # MODEL
     # The comparison runs with the noise off, because the transistors are silent in transient.
@@ -288,6 +296,7 @@ proc main {} {
     puts [format "vdd_wake_v = %.4f" [dict get $figures vdd_wake]]
     puts [format "vdd_trip_v = %.4f" [dict get $figures vdd_trip]]
     puts [format "vn_uv = %.2f" $vn_uv]
+    puts [format "vn_noise_uv = %.2f" $vn_noise_uv]
     puts [format "blocks_s = %.1f" $blocks_s]
     puts [format "model_s = %.3f" $model_s]
     puts [format "monitor_s = %.1f" $monitor_s]

@@ -102,7 +102,14 @@ proc main {argv} {
         [format "| Raw offset | %.3f mV |" [expr {1e3 * [dict get $spreads sigma_offset]}]] \
         [format "| Divider ratio | %.3f %% |" [expr {1e2 * [dict get $spreads sigma_ratio]}]] \
         [format "| Offset unseen by the search | %.3f mV |" [expr {1e3 * [dict get $spreads sigma_unseen]}]] \
-        [format "| VREF noise, per decision | %.1f uV |" [dict get $figures vn_uv]]]
+        [format "| VREF noise, per decision | %.1f uV |" [dict get $figures vn_uv]] \
+        "" \
+        "| Trip bin mV | Draws |" \
+        "|---|---|"]
+    for {set low 1500} {$low < 1750} {incr low 5} {
+        need $result histogram_$low model
+        lappend lines [format "| %d to %d | %d |" $low [expr {$low + 5}] [dict get $result histogram_$low]]
+    }
     set handle [open $out w]
     puts $handle [join $lines \n]
     close $handle

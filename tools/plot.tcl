@@ -72,7 +72,7 @@ proc write_png {draw path} {
 }
 
 lassign $argv kind input output
-if {$output eq ""} { fail "usage: plot.tcl refsweep|monitor|startup|trips INPUT OUT.png" }
+if {$output eq ""} { fail "usage: plot.tcl refsweep|monitor|startup|trips|distribution INPUT OUT.png" }
 if {![file readable $input]} { fail "cannot read $input" }
 
 switch -- $kind {
@@ -178,6 +178,30 @@ switch -- $kind {
             append draw [curve [lsort -stride 2 -integer $points($corner)] 0 85 1539 1701 $colour]
             append draw [legend $index $corner $colour]
             incr index
+        }
+        write_png $draw $output
+    }
+    distribution {
+        # MODEL TRIP HISTOGRAM
+        # The "| low to high | draws |" rows of a runs/model table
+        set handle [open $input]
+        set bins {}
+        while {[gets $handle line] >= 0} {
+            if {[regexp {^\| (\d+) to (\d+) \| (\d+) \|$} $line -> low high count]} {
+                lappend bins $low $high $count
+            }
+        }
+        close $handle
+        if {[llength $bins] < 30} { fail "no trip histogram in $input" }
+        set most 1
+        foreach {low high count} $bins { set most [expr {max($most, $count)}] }
+        set top_count [expr {50 * int(ceil($most / 50.0))}]
+        set draw [frame "Model trip distribution at tt, 1000 draws" "trip point (mV)" "draws" \
+            1500 1750 0 $top_count {1500 1539 1620 1701 1750} [list 0 [expr {$top_count / 2}] $top_count]]
+        append draw "fill steelblue\nstroke none\n"
+        foreach {low high count} $bins {
+            if {$count == 0} continue
+            append draw "rectangle [to_x $low 1500 1750],[to_y $count 0 $top_count] [to_x $high 1500 1750],[to_y 0 0 $top_count]\n"
         }
         write_png $draw $output
     }
