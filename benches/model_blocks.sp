@@ -12,7 +12,9 @@ atimon model parameters: reference, divider ratio, trim steps and comparator thr
 * 2 normal connection at v_trip: code 0 at 22.5, +31 at 23.5, -31 at 24.5,
 * a search of X from 25.5 to 37.5, and code 0 at 38.5, where VREF has settled
 * at v_trip (it took 9 us at ss_cold)
-.param t_move=19.2u t_normal=21.003u t_end=39.6u
+* 2 each bit alone at v_trip: +1, +2, +4, +8 and +16 from 39.5 to 43.5, and the
+* same on the negative array from 44.5 to 48.5
+.param t_move=19.2u t_normal=21.003u t_end=49.6u
 .param v_trip=1.62
 
 Vsupply vdd 0 PWL(0 {vdd} {t_move} {vdd} {t_move + 2u} {v_trip})
@@ -36,21 +38,36 @@ Xtop vdd 0 clk en pd dec trim5 trim4 trim3 trim2 trim1 trim0 half cal run gclk v
 * CODES
 * Codes change 3 ns after the clock falls, as the logic moves them.
 Vsign_unit sign_unit 0 PWL(0 0 2.003u 0 2.004u 1 3.003u 1 3.004u 0 4.003u 0 4.004u 1 5.003u 1 5.004u 0
-+ 23.003u 0 23.004u 1 24.003u 1 24.004u 0)
-Vbits_unit bits_unit 0 PWL(0 0 2.003u 0 2.004u 1 4.003u 1 4.004u 0 23.003u 0 23.004u 1 25.003u 1 25.004u 0)
++ 23.003u 0 23.004u 1 24.003u 1 24.004u 0 39.003u 0 39.004u 1 44.003u 1 44.004u 0)
+* Each bit is also stepped alone, because the unit of bit 0 moved X about 15%
+* more than a 31st of the full scale at ff_hot.
+Vbit0_unit bit0_unit 0 PWL(0 0 2.003u 0 2.004u 1 4.003u 1 4.004u 0 23.003u 0 23.004u 1 25.003u 1 25.004u 0
++ 39.003u 0 39.004u 1 40.003u 1 40.004u 0 44.003u 0 44.004u 1 45.003u 1 45.004u 0)
+Vbit1_unit bit1_unit 0 PWL(0 0 2.003u 0 2.004u 1 4.003u 1 4.004u 0 23.003u 0 23.004u 1 25.003u 1 25.004u 0
++ 40.003u 0 40.004u 1 41.003u 1 41.004u 0 45.003u 0 45.004u 1 46.003u 1 46.004u 0)
+Vbit2_unit bit2_unit 0 PWL(0 0 2.003u 0 2.004u 1 4.003u 1 4.004u 0 23.003u 0 23.004u 1 25.003u 1 25.004u 0
++ 41.003u 0 41.004u 1 42.003u 1 42.004u 0 46.003u 0 46.004u 1 47.003u 1 47.004u 0)
+Vbit3_unit bit3_unit 0 PWL(0 0 2.003u 0 2.004u 1 4.003u 1 4.004u 0 23.003u 0 23.004u 1 25.003u 1 25.004u 0
++ 42.003u 0 42.004u 1 43.003u 1 43.004u 0 47.003u 0 47.004u 1 48.003u 1 48.004u 0)
+Vbit4_unit bit4_unit 0 PWL(0 0 2.003u 0 2.004u 1 4.003u 1 4.004u 0 23.003u 0 23.004u 1 25.003u 1 25.004u 0
++ 43.003u 0 43.004u 1 44.003u 1 44.004u 0 48.003u 0 48.004u 1 49.003u 1 49.004u 0)
 Vhalf_unit half_unit 0 PWL(0 0 4.003u 0 4.004u 1 6.003u 1 6.004u 0)
 Vcal_unit cal_unit 0 PWL(0 1 {t_normal} 1 {t_normal + 1n} 0)
 Bdrive_trim5 a_trim5 0 V = v(vdd) * v(sign_unit)
-Bdrive_bits a_bits 0 V = v(vdd) * v(bits_unit)
+Bdrive_bit4 a_bit4 0 V = v(vdd) * v(bit4_unit)
+Bdrive_bit3 a_bit3 0 V = v(vdd) * v(bit3_unit)
+Bdrive_bit2 a_bit2 0 V = v(vdd) * v(bit2_unit)
+Bdrive_bit1 a_bit1 0 V = v(vdd) * v(bit1_unit)
+Bdrive_bit0 a_bit0 0 V = v(vdd) * v(bit0_unit)
 Bdrive_half a_half 0 V = v(vdd) * v(half_unit)
 Bdrive_cal a_cal 0 V = v(vdd) * v(cal_unit)
 Bdrive_run a_run 0 V = v(vdd)
 Xbuf_trim5 a_trim5 0 0 vdd vdd trim5 sky130_fd_sc_hd__buf_2
-Xbuf_trim4 a_bits 0 0 vdd vdd trim4 sky130_fd_sc_hd__buf_2
-Xbuf_trim3 a_bits 0 0 vdd vdd trim3 sky130_fd_sc_hd__buf_2
-Xbuf_trim2 a_bits 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_2
-Xbuf_trim1 a_bits 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_2
-Xbuf_trim0 a_bits 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_2
+Xbuf_trim4 a_bit4 0 0 vdd vdd trim4 sky130_fd_sc_hd__buf_2
+Xbuf_trim3 a_bit3 0 0 vdd vdd trim3 sky130_fd_sc_hd__buf_2
+Xbuf_trim2 a_bit2 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_2
+Xbuf_trim1 a_bit1 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_2
+Xbuf_trim0 a_bit0 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_2
 Xbuf_half a_half 0 0 vdd vdd half sky130_fd_sc_hd__buf_2
 Xbuf_cal a_cal 0 0 vdd vdd cal sky130_fd_sc_hd__buf_2
 Xbuf_run a_run 0 0 vdd vdd run sky130_fd_sc_hd__buf_2

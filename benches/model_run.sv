@@ -126,6 +126,11 @@ module atimon_model_run;
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
     noise_seed = seed + 7919;
 
+    for (int bit_index = 0; bit_index < 5; bit_index++) begin
+      real weight;
+      if ($value$plusargs($sformatf("bit_positive%0d=%%f", bit_index), weight)) dut.core.bit_positive[bit_index] = weight;
+      if ($value$plusargs($sformatf("bit_negative%0d=%%f", bit_index), weight)) dut.core.bit_negative[bit_index] = weight;
+    end
     dut.core.vref_noise = vref_noise;
     dut.core.lsb_positive = lsb_positive;
     dut.core.lsb_negative = lsb_negative;

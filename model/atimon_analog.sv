@@ -20,6 +20,8 @@ module atimon_analog (
   real ratio = 0.0889;         // C_A / C_X
   real lsb_positive = 1.6e-3;  // V at X per V of VDD, one code step of the positive array
   real lsb_negative = 1.6e-3;  // the same for the negative array
+  real bit_positive[5] = '{0.0, 0.0, 0.0, 0.0, 0.0};  // each bit's step per V of VDD, 0 for 2^i LSB
+  real bit_negative[5] = '{0.0, 0.0, 0.0, 0.0, 0.0};
   real half_down = 0.8e-3;     // half-LSB plate on BN, per V of VDD
   real half_up = 0.8e-3;       // half-LSB plate on BP, per V of VDD
   real offset_wake = 0.0;      // V, threshold of X - INN in calibration at vdd_wake
@@ -38,12 +40,19 @@ module atimon_analog (
     return offset_wake + (supply - vdd_wake) * (offset_trip - offset_wake) / (vdd_trip - vdd_wake);
   endfunction
 
-  // Shift of X by the code and the half step, at the present supply
+  // Shift of X by the code and the half step, at the present supply. Each bit
+  // takes its own step where the block runs gave one.
   function automatic real shift_at(input logic [5:0] code, input logic half_step, input real supply);
     real steps;
-    steps = code[4:0];
-    if (code[5]) return supply * (steps * lsb_positive - (half_step ? half_down : 0.0));
-    return supply * ((half_step ? half_up : 0.0) - steps * lsb_negative);
+    steps = 0.0;
+    for (int bit_index = 0; bit_index < 5; bit_index++) begin
+      if (code[bit_index]) begin
+        if (code[5]) steps += bit_positive[bit_index] > 0.0 ? bit_positive[bit_index] : lsb_positive * (1 << bit_index);
+        else steps += bit_negative[bit_index] > 0.0 ? bit_negative[bit_index] : lsb_negative * (1 << bit_index);
+      end
+    end
+    if (code[5]) return supply * (steps - (half_step ? half_down : 0.0));
+    return supply * ((half_step ? half_up : 0.0) - steps);
   endfunction
 
   initial dec = 1'b0;

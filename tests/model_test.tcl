@@ -46,7 +46,7 @@ proc figures_of {path} {
     if {$status != 0} { return [dict create status $status output $output] }
     set found [dict create status 0]
     foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set found $name $value }
+        if {[regexp {^(\w+) = (.+)$} $line -> name value]} { dict set found $name $value }
     }
     return $found
 }
@@ -71,6 +71,22 @@ if {[dict get $figures status] != 0} {
     near offset_wake [dict get $figures offset_wake] 0.0029 0.0031
     near offset_trip [dict get $figures offset_trip] -0.0021 -0.0019
     near wake_step [dict get $figures wake_step] 0.0 0.0001
+    near bit_positive0 [lindex [dict get $figures bit_positive] 0] 1.739e-3 1.741e-3
+    near bit_negative4 [lindex [dict get $figures bit_negative] 4] 28.63e-3 28.65e-3
+}
+
+# BIT STEPS APART FROM THE FULL SCALE
+# Bit 0 of the positive array 15% larger than a 31st of the full scale, and
+# bit 3 of the negative one 10% smaller.
+set figures [figures_of [table bits {-bits_positive {2.0e-3 3.48e-3 6.96e-3 13.92e-3 27.84e-3}
+    -bits_negative {1.79e-3 3.58e-3 7.16e-3 12.89e-3 28.64e-3}}]]
+if {[dict get $figures status] != 0} {
+    puts "FAIL bits: [dict get $figures output]"
+    incr failures
+} else {
+    near bits_positive0 [lindex [dict get $figures bit_positive] 0] 1.999e-3 2.001e-3
+    near bits_positive1 [lindex [dict get $figures bit_positive] 1] 3.479e-3 3.481e-3
+    near bits_negative3 [lindex [dict get $figures bit_negative] 3] 12.889e-3 12.891e-3
 }
 
 # NEGATIVE WAKE OFFSET, POSITIVE AT THE TRIP
@@ -89,6 +105,7 @@ expect_fails garbled "block_figures [list [table garbled {-garble 1}]]" {not a n
 expect_fails no_firing "block_figures [list [table no_firing {-drop_cycle 2}]]" {no firing in cycle 2}
 expect_fails disagree "block_figures [list [table disagree {-disagree 16}]]" {disagree}
 expect_fails wrong_way "block_figures [list [table wrong_way {-lsb_positive -1.7e-3}]]" {wrong way}
+expect_fails bit_wrong_way "block_figures [list [table bit_wrong_way {-bits_negative {1.79e-3 -3.58e-3 7.16e-3 14.32e-3 28.64e-3}}]]" {bit 1 moves X the wrong way}
 
 # THRESHOLD OF A SEARCH
 # Decisions in both orders: the threshold is the same whichever firing comes first.
@@ -140,6 +157,23 @@ foreach {name offset code trip} {
     near model_trip_$name [lindex $output 1] [expr {$trip - 0.0001}] [expr {$trip + 0.0001}]
 }
 expect_fails model_missing_parameter {run_model {+vref=0.144}} {no \+vref_noise}
+
+# A bit 0 twice as large as 2^0 LSB: at +10 mV the search keeps bit 1 and
+# drops bit 0, so code +2 and the trip (VREF + Vos - 2 LSB V) / k at 1.6739 V,
+# read within two steps of the ramp's 1 mV grid, where the LSB alone would
+# give code +3 and 1.6445 V.
+incr checks
+set arguments [list +vref=0.144 +vref_noise=0 +ratio=0.0888 +lsb_positive=1.6e-3 +lsb_negative=1.6e-3 \
+    +bit_positive0=3.2e-3 +half_down=0.8e-3 +half_up=0.8e-3 +offset_wake=0.010 +offset_trip=0.010 \
+    +vdd_wake=1.95 +vdd_trip=1.62]
+lassign [run_snippet "set model \[run_model [list $arguments]\]; puts \"\[dict get \$model code\] \[dict get \$model trip_model_v\]\""] status output
+if {$status != 0 || [llength $output] != 2} {
+    puts "FAIL model_bit_weight: $output"
+    incr failures
+} else {
+    near model_code_bit_weight [lindex $output 0] 2 2
+    near model_trip_bit_weight [lindex $output 1] 1.6719 1.6739
+}
 
 # BLOCK SPREADS
 # Contributors at VDD referred back to the comparator by k = 0.0885: 11.3 mV

@@ -134,7 +134,7 @@ proc threshold {records first last} {
 
 # BLOCK FIGURES
 # Cycles as benches/model_blocks.sp sets them. Trim steps are per volt of the
-# supply at which they were taken, and the wake threshold is relative to X - INN
+# supply at which they were taken, each bit's alone from cycles 39 to 48, and the wake threshold is relative to X - INN
 # at code 0, which is what the search moves from. VREF and k come from the last
 # cycle, where VREF has settled after the supply moved.
 proc block_figures {path} {
@@ -160,6 +160,27 @@ proc block_figures {path} {
     set settled [cycle_record $records 38]
     if {[dict get $settled cal] || [dict get $settled window]} { fail "cycle 38 is not a normal firing at code 0" }
 
+    # Bit steps at v_trip, per volt, positive array from cycle 39 and negative from 44
+    set bit_positive {}
+    set bit_negative {}
+    set settled_difference [difference $settled]
+    for {set bit 0} {$bit < 5} {incr bit} {
+        set raised [cycle_record $records [expr {39 + $bit}]]
+        set lowered [cycle_record $records [expr {44 + $bit}]]
+        foreach record [list $raised $lowered] {
+            if {[dict get $record cal] || abs([dict get $record vdd] - $vdd_trip) > 1e-3} {
+                fail "the bit steps are not in the normal connection at v_trip"
+            }
+        }
+        set step_up [expr {[difference $raised] - $settled_difference}]
+        set step_down [expr {$settled_difference - [difference $lowered]}]
+        if {$step_up <= 0 || $step_down <= 0} {
+            fail [format "bit %d moves X the wrong way (%.3f mV, %.3f mV)" $bit [expr {1e3 * $step_up}] [expr {1e3 * $step_down}]]
+        }
+        lappend bit_positive [expr {$step_up / $vdd_trip}]
+        lappend bit_negative [expr {$step_down / $vdd_trip}]
+    }
+
     foreach {name value} [list "+31" $positive "-31" $negative "half step on BN" $down "half step on BP" $up] {
         if {$value <= 0} { fail [format "the %s step moves X the wrong way (%.3f mV)" $name [expr {1e3 * $value}]] }
     }
@@ -179,7 +200,9 @@ proc block_figures {path} {
         offset_wake [expr {$wake_threshold - $base}] \
         offset_trip $trip_threshold \
         wake_step $wake_step \
-        trip_step $trip_step]
+        trip_step $trip_step \
+        bit_positive $bit_positive \
+        bit_negative $bit_negative]
 }
 
 # MODEL
@@ -187,6 +210,13 @@ proc model_arguments {figures vref_noise} {
     set arguments {}
     foreach name {vref ratio lsb_positive lsb_negative half_down half_up offset_wake offset_trip vdd_wake vdd_trip} {
         lappend arguments "+$name=[dict get $figures $name]"
+    }
+    foreach side {positive negative} {
+        set bit 0
+        foreach weight [dict get $figures bit_$side] {
+            lappend arguments "+bit_$side$bit=$weight"
+            incr bit
+        }
     }
     lappend arguments "+vref_noise=$vref_noise"
     return $arguments
@@ -288,6 +318,13 @@ proc main {} {
     puts [format "lsb_negative_mv = %.4f" [expr {1e3 * [dict get $figures lsb_negative] * [dict get $figures vdd_wake]}]]
     puts [format "lsb_positive_trip_mv = %.4f" [expr {1e3 * [dict get $figures lsb_positive_trip] * [dict get $figures vdd_trip]}]]
     puts [format "lsb_negative_trip_mv = %.4f" [expr {1e3 * [dict get $figures lsb_negative_trip] * [dict get $figures vdd_trip]}]]
+    foreach side {positive negative} {
+        set bit 0
+        foreach weight [dict get $figures bit_$side] {
+            puts [format "bit_%s%d_mv = %.4f" $side $bit [expr {1e3 * $weight * [dict get $figures vdd_trip]}]]
+            incr bit
+        }
+    }
     puts [format "half_down_mv = %.4f" [expr {1e3 * [dict get $figures half_down] * [dict get $figures vdd_wake]}]]
     puts [format "half_up_mv = %.4f" [expr {1e3 * [dict get $figures half_up] * [dict get $figures vdd_wake]}]]
     puts [format "raw_mv = %.3f" [expr {1e3 * [dict get $figures offset_wake]}]]

@@ -79,6 +79,12 @@ proc main {argv} {
         +offset_trip=[expr {1e-3 * [dict get $figures offset_trip_mv]}] \
         +vdd_wake=$wake +vdd_trip=[dict get $figures vdd_trip_v] \
         +vref_noise=[expr {1e-6 * [dict get $figures vn_uv]}] +draws=$draws +seed=1]
+    foreach side {positive negative} {
+        for {set bit 0} {$bit < 5} {incr bit} {
+            need $figures bit_$side${bit}_mv "the model bench"
+            lappend arguments "+bit_$side$bit=[expr {1e-3 * [dict get $figures bit_$side${bit}_mv] / [dict get $figures vdd_trip_v]}]"
+        }
+    }
     dict for {name value} $spreads { lappend arguments "+$name=$value" }
 
     set start [clock milliseconds]
