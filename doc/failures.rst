@@ -186,3 +186,10 @@ CI spent a quarter of each offset run and half of each monitor ramp on what no r
 A wait-only boost of the reference gave back its time in overshoot
   startup_stretch asks for 20 µs, which leaves a wait of about 11 cycles, so the reference must settle within about 7.3 µs with the wait load. Three boosts that are on only at the start of the wait were tried on a copy of ref3t behind the PD header: a PMOS of 0.42/20 from the header into VG for 4 µs, and a native device of 25/0.5 beside M3 for 5 µs and for 2 µs. The slowest settling, at fs, 1.4 V and 0 °C, went from 47.5 µs to 31.3 µs, 22.8 µs and 19.8 µs. The native boost charges C_REF, C_X and C_H quickly but lifts VREF by 10 mV to 21 mV, because the reference's output rises with its current, and once the boost stops that excess drains through M1 at the weak corner's own current in about 18 µs, whatever the boost's length. The PMOS boost lifts VREF less but loses its current at 1.4 V. None went into the macro, and the best would give about 38.8 µs from EN. startup_stretch stays printed at 80.8 µs (signoff/pending).
   Run: refstart of each variant at tt, ss_cold, ff_hot and the two slowest crossings, schematic reference (runs/startup).
+
+Model and logic
+---------------
+
+The model missed the trip at ff_hot by 6 mV
+  The first model bench took each array's step as a 31st of its full-scale step. At ff_hot the search lands on code −1, and the model tripped at 1.6365 V against 1.6425 V on transistors, 6 mV against the 5 mV limit, while tt and ss_cold (code 0) agreed to the millivolt. Running the monitor deck at reltol=1e-4 throughout left both trips where they were, and taking the comparator's threshold at 1.6425 V instead of 1.62 V moved it by 0.11 mV only. Stepping bit 0 alone showed the cause: its unit moves X by 4.04 mV at 1.95 V, 15% more than a 31st of the full scale (3.51 mV), which puts 0.44 mV more shift on X than the model did, or 5 mV at VDD. The block deck now steps each bit of both arrays alone at v_trip, and the model adds each bit's own step. All three corners then agree to the millivolt.
+  Run: the model bench at ff_hot (signoff sim, schematic of ref3t, phasegen and scdiv, comparator, latch and DAC extracted) at commit 567df7e, with the monitor deck at reltol=1e-4, with v_trip at 1.6425 V, and with bit 0 alone in place of the full scale, each in a scratch copy; then the bench of commit 626c00f at tt, ss_cold and ff_hot.
