@@ -67,7 +67,7 @@ Other figures from the same run:
 
 The real-number model in model/ is the analog core in SystemVerilog, run in Icarus with the calibration RTL unchanged. Each rising clock edge it sets X to VDD·k plus the trim shift (code times the LSB of the active array at the present VDD, less or plus the half step in the magnitude cycles), and DEC to whether X − INN lies below the comparator's threshold. INN is VREF, with its noise drawn per decision. The trip point then follows (VREF + Vos − shift)·C_X/C_A.
 
-Its parameters come from the model bench (tools/model.tcl) at the same corner. The bench runs benches/model_blocks.sp, which is the monitor deck's macro with the logic replaced by fixed codes and a search of X, so a mismatch sample holds the same devices as in the monitor deck. It reads VREF, k, both arrays' LSB and half steps, and the threshold of X − INN in calibration at the wake supply and in normal mode at 1.62 V. The threshold moves linearly with VDD between those two points. The reference noise is the vn_uv of the refnoise deck. The model's wake and ramp follow the monitor deck's supply plan, and trip_err_mv is the distance to the monitor deck's trip on transistors in the same run, with the noise off. The row model_agreement_wake_1v95 repeats this at tt on mismatch seeds 1 and 2 woken at 1.95 V, where seed 2 has a raw offset of +3.9 mV and the code is not zero.
+Its parameters come from the model bench (tools/model.tcl) at the same corner. The bench runs benches/model_blocks.sp, which is the monitor deck's macro with the logic replaced by fixed codes and a search of X, so a mismatch sample holds the same devices as in the monitor deck. It reads VREF, k, both arrays' full-scale steps, each bit's own step, the half steps, and the threshold of X − INN in calibration at the wake supply and in normal mode at 1.62 V. The threshold moves linearly with VDD between those two points. The bits are stepped one at a time because bit 0's unit moves X about 15% more than a 31st of the full scale (Design failures, Model and logic). The reference noise is the closed form of tools/noise.tcl on the operating point that the refnoise deck writes, with that deck's own .noise figure printed beside it. The model's wake and ramp follow the monitor deck's supply plan, and trip_err_mv is the distance to the monitor deck's trip on transistors in the same run, with the noise off. The row model_agreement_wake_1v95 repeats this at tt on mismatch seeds 1 and 2 woken at 1.95 V, where seed 2 has a raw offset of +3.9 mV and the code is not zero.
 
 The model bench with the deck and tool of commit 567df7e (`signoff sim signoff/atimon.toml model`, 2026-12-26, schematic of ref3t, phasegen and scdiv with the comparator, latch and DAC extracted) read these figures. Each run took about 95 s of block deck and 180 s to 220 s of monitor deck on one core.
 
@@ -122,7 +122,7 @@ The whole CI is still over its 30 minute aim, which stands in signoff/pending. I
 
 ## Logic
 
-The calibration logic (rtl/atimon_cal.sv) is checked in three ways. tests/logic/atimon_cal_tb.sv runs the search against an ideal comparator, on the RTL and on the synthesised gates. The reset test, tests/logic/atimon_cal_reset_tb.sv, clocks the RTL through a model of the clock gate and resets it 25 times, by EN and by PD, at every stage of a wake (synchroniser, wait, sign and magnitude cycles, READY and normal mode) with seeded random decisions. It counts the output bits that are unknown an eighth of a period after each edge of the bench clock. The command bench `logic` runs it and the self-checking bench around the model in Icarus and prints unknown_outputs and failures. It exits non-zero while tests/logic/atimon_model_tb.sv is missing, so logic_reset and logic_bench stay pending until that bench lands.
+The calibration logic (rtl/atimon_cal.sv) is checked in three ways. tests/logic/atimon_cal_tb.sv runs the search against an ideal comparator, on the RTL and on the synthesised gates. The reset test, tests/logic/atimon_cal_reset_tb.sv, clocks the RTL through a model of the clock gate and resets it 25 times, by EN and by PD, at every stage of a wake (synchroniser, wait, sign and magnitude cycles, READY and normal mode) with seeded random decisions. It counts the output bits that are unknown an eighth of a period after each edge of the bench clock. The self-checking bench around the model, tests/logic/atimon_model_tb.sv, runs the RTL against the real-number model through codes of both signs, offsets just inside and just outside the trim span, saturation at the end codes, READY and FLAG sequencing, and EN low or PD high in the middle of a search, and counts wrong results. The command bench `logic` runs both in Icarus and prints unknown_outputs and failures.
 
 The command bench `flow` takes the logic through the kit's stock OpenROAD flow on sky130hd (flow/config.mk and flow/constraint.sdc) and then times the routed block with its OpenRCX parasitics at ss_100C_1v40 and at ff_n40C_1v95, one corner at a time, with a 5% derate on every delay. Its violations are the sum of the detailed router's check, the antenna check, the flow's KLayout DRC, and the slew and load limits at both corners. The flow's `make lvs` is not used because it fails as installed.
 
