@@ -5,16 +5,18 @@ atimon offset: search on the real reference, then the comparator threshold in bo
 * 1 final code in the calibration connection at the wake supply, from 87.2
 * 2 supply moves to v_trip over 2 us, from 92.2
 * 3 search of X in the calibration connection, from 96.2
-* 4 normal connection from the clock fall at 109, search of X
-* 5 clock stopped with PH_RST closed, so VREF settles, from 125.25
-.param t_wake=2.2u t_tight=75u t_rest=87.2u t_move=92.2u t_cal=96.2u t_normal=109u t_pause=125.25u t_end=145.25u
+* 4 normal connection from the clock fall at 109, X at the lowest code
+* 5 search of X in the normal connection, from 115.2
+* 6 clock stopped with PH_RST closed, so VREF settles, from 128.25
+.param t_wake=2.2u t_tight=75u t_rest=87.2u t_move=92.2u t_cal=96.2u t_normal=109u t_search=115.2u
+.param t_pause=128.25u t_end=148.25u
 .param v_trip=1.62
 
 Vsupply vdd 0 PWL(0 {vdd} {t_move} {vdd} {t_move + 2u} {v_trip})
 * Steps where the solver's tolerance tightens, before the first firing
 Vtight tight 0 PWL(0 0 {t_tight} 0 {t_tight + 1n} 1)
 Vsegment segment 0 PWL(0 0 {t_rest} 0 {t_rest + 1n} 1 {t_move} 1 {t_move + 1n} 2 {t_cal} 2 {t_cal + 1n} 3
-+ {t_normal} 3 {t_normal + 1n} 4 {t_pause} 4 {t_pause + 1n} 5)
++ {t_normal} 3 {t_normal + 1n} 4 {t_search} 4 {t_search + 1n} 5 {t_pause} 5 {t_pause + 1n} 6)
 
 * BENCH CLOCK AND CONTROLS
 * Kit buffers on their own copy of the supply drive the pins. The clock
@@ -53,12 +55,14 @@ Cw_dec dec 0 10f
 * turn. So each finds a threshold up to 15 mV either side of the rest point
 * with 10 mV to spare, in 13 firings where a ramp took 48. The comparator's
 * offset at ff_hot changed by more than 3 mV between the wake at 1.95 V and
-* v_trip. The normal search is armed three cycles after the change of
-* connection and rests at the lowest code until then.
+* v_trip. The normal search is armed six cycles after the change of
+* connection and rests at the lowest code until then, because VREF takes about
+* four cycles to recover from the change (INN sat 0.27 mV low in the first
+* normal cycle at ss_cold, and 0.06 mV in the fifth).
 .param search_lsb=0.0115
 Vwindow_cal window_cal 0 PWL(0 0 {t_cal} 0 {t_cal + 1n} 1 {t_normal} 1 {t_normal + 1n} 0)
 Vwindow_normal window_normal 0 PWL(0 0 {t_normal} 0 {t_normal + 1n} 1 {t_pause} 1 {t_pause + 1n} 0)
-Vmove_normal move_normal 0 PWL(0 0 {t_normal + 3.2u} 0 {t_normal + 3.2u + 1n} 1 {t_pause} 1 {t_pause + 1n} 0)
+Vmove_normal move_normal 0 PWL(0 0 {t_search} 0 {t_search + 1n} 1 {t_pause} 1 {t_pause + 1n} 0)
 Awindows [window_cal move_normal] [d_window_cal d_move_normal] to_digital_unit
 .model to_digital_unit adc_bridge(in_low=0.5 in_high=0.5)
 Aarm [d_window_cal d_move_normal] d_arm or_gate

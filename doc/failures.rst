@@ -193,3 +193,7 @@ Model and logic
 The model missed the trip at ff_hot by 6 mV
   The first model bench took each array's step as a 31st of its full-scale step. At ff_hot the search lands on code −1, and the model tripped at 1.6365 V against 1.6425 V on transistors, 6 mV against the 5 mV limit, while tt and ss_cold (code 0) agreed to the millivolt. Running the monitor deck at reltol=1e-4 throughout left both trips where they were, and taking the comparator's threshold at 1.6425 V instead of 1.62 V moved it by 0.11 mV only. Stepping bit 0 alone showed the cause: its unit moves X by 4.04 mV at 1.95 V, 15% more than a 31st of the full scale (3.51 mV), which puts 0.44 mV more shift on X than the model did, or 5 mV at VDD. The block deck now steps each bit of both arrays alone at v_trip, and the model adds each bit's own step. All three corners then agree to the millivolt.
   Run: the model bench at ff_hot (signoff sim, schematic of ref3t, phasegen and scdiv, comparator, latch and DAC extracted) at commit 567df7e, with the monitor deck at reltol=1e-4, with v_trip at 1.6425 V, and with bit 0 alone in place of the full scale, each in a scratch copy; then the bench of commit 626c00f at tt, ss_cold and ff_hot.
+
+The first normal decisions see VREF still recovering from calibration
+  With the offset bench's threshold search in place of its ramp, the normal connection's first firing was read for vref_hold, and INN sat 0.27 mV below the settled VREF at ss_cold (sample 7), against the row's 0.2 mV, falling to 0.17, 0.11, 0.08 and 0.06 mV in the next four cycles. VREF takes a few cycles to recover from the change of connection. The ramp had crossed its threshold only about fifteen cycles after the change, so it never read those cycles. The row is meant for the hold near the trip, where the macro has long been in normal mode, so the bench now holds the lowest code for six cycles after the change and reads the hold on the search that follows. The first decision after READY still sees INN up to 0.27 mV low at ss_cold, about 3 mV at VDD, which is not mended.
+  Run: the offset bench in the CI run of commit 17dcfe2 (comparator, latch and DAC extracted, the other blocks schematic), read firing by firing; then offset at ss_cold on seven samples (signoff sim) with the new deck.

@@ -47,6 +47,12 @@ foreach {name holds low high} {
     expect $name $figures vref_hold_mv $low $high
 }
 
+# RECOVERY AFTER THE CHANGE OF CONNECTION
+# INN 0.5 mV low in the six firings before the normal search is not read.
+set figures [run_case recovery {-recovery -0.5}]
+expect recovery $figures status 0 0
+expect recovery $figures vref_hold_mv 0.145 0.155
+
 # REPEATED TIME POINT, AS NGSPICE WRITES AT BREAKPOINTS
 set figures [run_case repeated {-repeat 1}]
 expect repeated $figures status 0 0

@@ -45,10 +45,7 @@ proc instances_before_top {deck} {
     fail "$deck has no Xtop"
 }
 
-proc run_ngspice {deck log} {
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
-        fail "ngspice failed on [file tail $deck]: $message"
-    }
+proc check_log {deck log} {
     set handle [open $log]
     set text [read $handle]
     close $handle
@@ -58,6 +55,26 @@ proc run_ngspice {deck log} {
         }
     }
     return $text
+}
+
+proc run_ngspice {deck log} {
+    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+        fail "ngspice failed on [file tail $deck]: $message"
+    }
+    return [check_log $deck $log]
+}
+
+# A run in the background, finished by finish_ngspice, which waits for it
+proc start_ngspice {deck log} {
+    return [list [open "|ngspice -b $deck >& $log" r] $deck $log]
+}
+
+proc finish_ngspice {run} {
+    lassign $run channel deck log
+    if {[catch {close $channel} message]} {
+        fail "ngspice failed on [file tail $deck]: $message"
+    }
+    return [check_log $deck $log]
 }
 
 # FIRINGS
@@ -267,12 +284,14 @@ proc main {} {
     }
     cd $env(SIGNOFF_DIR)
 
-    # BLOCK RUNS
-    set start [clock milliseconds]
+    # BLOCK AND MONITOR RUNS
+    # The two decks run side by side, one ngspice thread each, so the bench
+    # takes about as long as the monitor deck alone.
     compose $blocks_deck blocks.sp $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)
-    run_ngspice blocks.sp blocks.log
-    set figures [block_figures blocks.csv]
-    set blocks_s [expr {([clock milliseconds] - $start) / 1e3}]
+    compose $monitor_deck monitor.sp $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)
+    set start [clock milliseconds]
+    set blocks_run [start_ngspice blocks.sp blocks.log]
+    set monitor_run [start_ngspice monitor.sp monitor.log]
 
     # REFERENCE NOISE
     # The sigma is the closed form of tools/noise.tcl on the operating point
@@ -289,21 +308,24 @@ proc main {} {
         fail "tools/noise.tcl printed no total_uv"
     }
 
+    # BLOCK FIGURES
+    finish_ngspice $blocks_run
+    set blocks_s [expr {([clock milliseconds] - $start) / 1e3}]
+    set figures [block_figures blocks.csv]
+
     # MODEL
     # The comparison runs with the noise off, because the transistors are silent in transient.
-    set start [clock milliseconds]
+    set model_start [clock milliseconds]
     set model [run_model [model_arguments $figures 0]]
-    set model_s [expr {([clock milliseconds] - $start) / 1e3}]
+    set model_s [expr {([clock milliseconds] - $model_start) / 1e3}]
     set trip_model [need $model trip_model_v model]
 
     # TRANSISTORS
-    set start [clock milliseconds]
-    compose $monitor_deck monitor.sp $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)
-    run_ngspice monitor.sp monitor.log
+    finish_ngspice $monitor_run
+    set monitor_s [expr {([clock milliseconds] - $start) / 1e3}]
     if {[catch {exec tclsh [file join $root tools monitor.tcl] monitor.csv 2>@1} output]} {
         fail "tools/monitor.tcl failed: $output"
     }
-    set monitor_s [expr {([clock milliseconds] - $start) / 1e3}]
     set trip_transistor [need [printed $output] trip_v monitor]
 
     # FIGURES

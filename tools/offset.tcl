@@ -137,16 +137,18 @@ set shift [expr {$searched - $injection}]
 
 # BOTH CONNECTIONS
 lassign [threshold calibration [segment_firings 3]] calibration_threshold
-set normal [segment_firings 4]
+# Segment 4 holds the cycles that VREF takes to recover from the change of
+# connection, and the normal search is segment 5.
+set normal [segment_firings 5]
 lassign [threshold normal $normal] normal_threshold flip_row
 set v_trip [value vdd $flip_row]
 
 # SETTLED REFERENCE
 set last_row [expr {$rows - 1}]
-if {[segment $last_row] != 5} { fail "the table ends before the clock stops" }
+if {[segment $last_row] != 6} { fail "the table ends before the clock stops" }
 set vref_settled [value vref $last_row]
 set earlier -1
-for {set row $last_row} {$row >= 0 && [segment $row] == 5} {incr row -1} {
+for {set row $last_row} {$row >= 0 && [segment $row] == 6} {incr row -1} {
     if {[value time $last_row] - [value time $row] >= $settled_window} {
         set earlier $row
         break

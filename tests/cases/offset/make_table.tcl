@@ -9,7 +9,8 @@
 # bench's searcher does: the lowest and the highest code of a 9-bit span of
 # +-span (mV), then a successive approximation from the top bit down, one
 # trial a firing, and then the step above its result and the result in turn.
-# The normal search rests at the lowest code for three firings first. The grid of each search lies off the
+# The normal connection holds the lowest code for six firings first, while INN
+# sits -recovery (mV) off the settled VREF, and the search follows. The grid of each search lies off the
 # thresholds, so each threshold is read to within half a step (span/256).
 # In the normal connection INN sits -hold (mV, a list taken in turn, one value
 # a firing) above the settled VREF before PH_RST falls, and drops by -step
@@ -19,7 +20,7 @@
 array set option {
     -calibration 2.7 -normal 3.0 -shift 2.0 -injection 0.4 -hold 0.15 -step 0.3
     -v_wake 1.8 -v_trip 1.62 -code 5 -span 25.6 -flip none
-    -ready yes -never 0 -pause 20.0 -unsettled 0
+    -ready yes -never 0 -pause 20.0 -unsettled 0 -recovery -0.3
     -garble 0 -repeat 0 -backwards 0 -tight 75.0
 }
 set out_path [lindex $argv 0]
@@ -27,8 +28,8 @@ array set option [lrange $argv 1 end]
 
 # SEGMENTS (us), as in benches/offset.sp
 set t_ready 87.0
-set starts {0.0 87.2 92.2 96.2 109.0 125.25}
-set t_end [expr {125.25 + $option(-pause)}]
+set starts {0.0 87.2 92.2 96.2 109.0 115.2 128.25}
+set t_end [expr {128.25 + $option(-pause)}]
 set step 0.125
 set vref 0.142
 
@@ -53,25 +54,31 @@ proc next_firing {segment} {
     set hold 0.0
     if {$segment != $search_segment} {
         set search_segment $segment
-        set search_index [expr {$segment == 4 ? -3 : 0}]
+        set search_index 0
         set code 0
     }
     switch $segment {
         0 { set difference [expr {$firing_index == 0 ? $option(-injection) : $searched + 3.0 / (1 + $firing_index)}] }
         1 { set difference $searched }
         2 { set difference [expr {$searched * $option(-v_trip) / $option(-v_wake)}] }
-        3 - 4 {
+        4 {
+            # VREF recovering from the change of connection, X at the lowest code
+            set difference [expr {$searched - 0.027 - $option(-span)}]
+            incr firing_index
+            return [list $difference $option(-recovery) [expr {$difference < $option(-normal)}]]
+        }
+        3 - 5 {
             if {$segment == 3} {
                 lassign [list [expr {$searched - 0.013}] $option(-calibration)] rest threshold
             } else {
                 lassign [list [expr {$searched - 0.027}] $option(-normal)] rest threshold
                 set holds $option(-hold)
-                set hold [lindex $holds [expr {($search_index + 3) % [llength $holds]}]]
+                set hold [lindex $holds [expr {$search_index % [llength $holds]}]]
                 if {$option(-never)} { set threshold 1e3 }
             }
             set difference [expr {$rest + $option(-span) * ($code - 256) / 256.0}]
             set decision [expr {$difference < $threshold}]
-            if {$segment == 4 && $search_index == $option(-flip)} { set decision [expr {!$decision}] }
+            if {$segment == 5 && $search_index == $option(-flip)} { set decision [expr {!$decision}] }
             # The searcher's next code, as the bench's searcher sets it
             if {$search_index == 0} {
                 set code 511
@@ -107,7 +114,7 @@ for {set row 0} {$row <= $rows} {incr row} {
     set t [expr {$row * $step}]
     set phase [expr {$t - floor($t)}]
     set segment [segment_at $t]
-    set running [expr {$t >= 80.0 && $segment < 5}]
+    set running [expr {$t >= 80.0 && $segment < 6}]
     if {$running && $phase == 0.25} {
         lassign [next_firing $segment] difference hold decision
     }
@@ -118,7 +125,7 @@ for {set row 0} {$row <= $rows} {incr row} {
     set ph_rst [expr {$running && $phase >= 0.5 ? 0.0 : $vdd}]
     set ph_cmp [expr {$running && $phase >= 0.625 && $phase < 0.875 ? $vdd : 0.0}]
     set ready [expr {$option(-ready) eq "yes" && $t >= $t_ready}]
-    set vref_now [expr {$segment == 5 && $option(-unsettled) ? $vref + 2e-5 * ($t - 125.25) : $vref}]
+    set vref_now [expr {$segment == 6 && $option(-unsettled) ? $vref + 2e-5 * ($t - 128.25) : $vref}]
 
     set magnitude [expr {abs($option(-code))}]
     set values [list [expr {$t >= $option(-tight) ? 1.0 : 0.0}] $vdd $segment [expr {$ready ? $vdd : 0.0}] $ph_rst $ph_cmp \
