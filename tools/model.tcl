@@ -66,7 +66,7 @@ proc run_ngspice {deck log} {
 
 # A run in the background, finished by finish_ngspice, which waits for it
 proc start_ngspice {deck log} {
-    return [list [open "|ngspice -b $deck >& $log" r] $deck $log]
+    return [list [open "|ngspice -b $deck >& $log" w] $deck $log]
 }
 
 proc finish_ngspice {run} {
