@@ -18,7 +18,7 @@ CLK --[dlclkp: EN & !PD]--> GCLK --------------> phasegen (PH_RST, PH_STEP, PH_C
 
 ## Results
 
-All figures are from the CI run of commit 7e24195 (`.ci/run` on a fresh clone, 2026-12-26, with an empty HOME), read from the logs that `signoff run` keeps of each bench at each corner. The comparator, its latch and the trim DAC are simulated from their extracted layouts (capacitance only), and the reference, divider and phase generator from their schematics with estimated wire loads. The view column says which view a row's own block was in. That run ended SIGNOFF OPEN for signoff/atimon.toml, with residual_offset missed and the eight model, logic and flow rows not built, all on the pending list, and SIGNOFF PASS for signoff/strongarm.toml, signoff/trimdac.toml and signoff/crossings.toml.
+All figures are from the CI run of commit 144fe05 (`.ci/run` on a fresh clone, 2026-12-26, with an empty HOME, rc 0), read from the logs that `signoff run` keeps of each bench at each corner. The comparator, its latch and the trim DAC are simulated from their extracted layouts (capacitance only), and the reference, divider and phase generator from their schematics with estimated wire loads. The view column says which view a row's own block was in. That run ended SIGNOFF OPEN for signoff/atimon.toml, with residual_offset missed and on the pending list, and SIGNOFF PASS for signoff/strongarm.toml, signoff/trimdac.toml and signoff/crossings.toml. Its three planted faults in the whole macro and the one in the trim DAC's layout were each caught.
 
 | Row | Limit | View | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -28,21 +28,27 @@ All figures are from the CI run of commit 7e24195 (`.ci/run` on a fresh clone, 2
 | trip spread, 8 mismatch samples at tt (stretch goal 1.5795 V to 1.6605 V at 3σ, missed) | | schematic and extracted | σ 16.0 mV, 3σ 1.5636 V to 1.6599 V | | |
 | trip spread, 30 mismatch samples at reltol = 1e-4 (`make spread` at commit 52e0139, not CI) | | schematic and extracted | σ 12.3 mV (9.8 mV to 16.5 mV at 95%), mean 1.6121 V | σ 15.4 mV, mean 1.5927 V | σ 13.3 mV, mean 1.6306 V |
 | startup (0 °C and 85 °C) | 100 µs | schematic and extracted | 80.8 µs | 80.8 µs | 80.8 µs |
-| residual_offset, 10 mismatch samples (missed, pending) | 2 mV | extracted comparator and DAC | 2.834 mV worst, 4 of 10 over | 2.890 mV worst, 2 of 10 over | 3.685 mV worst, 4 of 10 over |
-| raw_offset, 10 mismatch samples (reported) | | extracted comparator | −2.63 mV to 3.54 mV, σ 2.07 mV | −1.32 mV to 5.44 mV, σ 2.18 mV | −4.81 mV to 1.12 mV, σ 2.20 mV |
+| residual_offset, 10 mismatch samples (missed, pending) | 2 mV | extracted comparator and DAC | 2.790 mV worst, 2 of 10 over | 2.869 mV worst, 2 of 10 over | 3.729 mV worst, 4 of 10 over |
+| raw_offset, 10 mismatch samples (reported) | | extracted comparator | −2.70 mV to 3.59 mV, σ 2.06 mV | −1.27 mV to 5.48 mV, σ 2.17 mV | −4.76 mV to 1.17 mV, σ 2.22 mV |
 | trim_span | 60 mV | extracted DAC | 75.7 mV | 75.4 mV | 75.8 mV |
 | decision_time (0 °C, 85 °C) | 10 ns | extracted comparator and latch | 2.73 ns, 2.80 ns | 8.96 ns, 6.27 ns | 2.01 ns, 2.12 ns |
-| reference_noise (0 °C, 85 °C) | 150 µV | schematic | 53.5 µV, 58.5 µV | 50.3 µV, 54.4 µV | 55.7 µV, 61.8 µV |
+| reference_noise (0 °C, 85 °C), over the whole band of the pole | 150 µV | schematic | 68.4 µV, 77.3 µV | 65.5 µV, 72.4 µV | 71.6 µV, 83.9 µV |
 | reference_startup | 90 µs | schematic | 2.79 µs | 19.1 µs | 0.45 µs |
 | supply_current | 3 µA | schematic and extracted, kit cells from their layouts | 2.40 µA | | |
 | powerdown_current | 50 nA | schematic and extracted, kit cells from their layouts | 20.1 nA | | |
 | ramp_start_clear (project's row; 0 °C and 85 °C) | 0 | schematic and extracted | 0, 0 | 0, 0 | 0, 0 |
 | ready_flag_valid (project's row; 0 °C and 85 °C) | 0 | schematic and extracted | 0, 0 | 0, 0 | 0, 0 |
-| mode_gap, 10 samples (project's row) | ±0.2 mV | schematic and extracted | −0.128 mV to 0.020 mV | −0.093 mV to 0.056 mV | −0.113 mV to −0.025 mV |
-| vref_hold, 10 samples (project's row) | ±0.2 mV | schematic and extracted | −0.048 mV to −0.041 mV | −0.045 mV to −0.021 mV | −0.002 mV |
+| mode_gap, 10 samples (project's row) | ±0.2 mV | schematic and extracted | −0.092 mV to 0.036 mV | −0.061 mV to 0.044 mV | −0.113 mV to −0.025 mV |
+| vref_hold, 10 samples (project's row) | ±0.2 mV | schematic and extracted | −0.048 mV to −0.041 mV | −0.045 mV to −0.022 mV | −0.002 mV |
 | dpdn_floor (project's row; 0 °C and 85 °C) | −0.2 V or more | extracted comparator | −0.105 V, −0.135 V | −0.051 V, −0.077 V | −0.127 V, −0.158 V |
+| model_agreement | 5 mV | model against schematic and extracted | 0 mV | 0 mV | 0 mV |
+| model_agreement_wake_1v95, seeds 1 and 2 (project's row) | 5 mV | model against schematic and extracted | 1 mV, 0 mV | | |
+| model_trip_typical (project's row) | 1.539 V to 1.701 V | model | 1.6185 V | | |
+| logic_bench, logic_reset | 0, 0 | RTL and model in Icarus | 0, 0 | | |
+| flow_violations | 0 | routed logic | 0 | | |
+| setup and hold slack, ss_100C_1v40 and ff_n40C_1v95 with a 5% derate | 0 ns or more | routed logic, OpenRCX parasitics | 396.42 ns and 0.394 ns, 399.17 ns and 0.179 ns | | |
 
-The project's rows keep cases of the design review: ramp_start_clear and ready_flag_valid (R2-1, R2-2), mode_gap (R3-1), vref_hold (R3-2) and dpdn_floor (R3-6). signoff/crossings.toml keeps the slowest start-up, at fs, 1.4 V and 0 °C with res and cap high, where the same CI run read 47.5 µs of reference start-up and 80.8 µs of start-up (R3-12).
+The project's rows keep cases of the design review: ramp_start_clear and ready_flag_valid (R2-1, R2-2), mode_gap (R3-1), vref_hold (R3-2) and dpdn_floor (R3-6), and the model's own cases (model_agreement_wake_1v95, model_trip_typical). signoff/crossings.toml keeps the slowest start-up, at fs, 1.4 V and 0 °C with res and cap high, where the same CI run read 47.5 µs of reference start-up and 80.8 µs of start-up (R3-12).
 
 The drawn blocks alone, in the same CI run:
 
@@ -69,15 +75,19 @@ The real-number model in model/ is the analog core in SystemVerilog, run in Icar
 
 Its parameters come from the model bench (tools/model.tcl) at the same corner. The bench runs benches/model_blocks.sp, which is the monitor deck's macro with the logic replaced by fixed codes and a search of X, so a mismatch sample holds the same devices as in the monitor deck. It reads VREF, k, both arrays' full-scale steps, each bit's own step, the half steps, and the threshold of X − INN in calibration at the wake supply and in normal mode at 1.62 V. The threshold moves linearly with VDD between those two points. The bits are stepped one at a time because bit 0's unit moves X about 15% more than a 31st of the full scale (Design failures, Model and logic). The reference noise is the closed form of tools/noise.tcl on the operating point that the refnoise deck writes, with that deck's own .noise figure printed beside it. The model's wake and ramp follow the monitor deck's supply plan, and trip_err_mv is the distance to the monitor deck's trip on transistors in the same run, with the noise off. The row model_agreement_wake_1v95 repeats this at tt on mismatch seeds 1 and 2 woken at 1.95 V, where seed 2 has a raw offset of +3.9 mV and the code is not zero.
 
-The model bench with the deck and tool of commit 567df7e (`signoff sim signoff/atimon.toml model`, 2026-12-26, schematic of ref3t, phasegen and scdiv with the comparator, latch and DAC extracted) read these figures. Each run took about 95 s of block deck and 180 s to 220 s of monitor deck on one core.
+The model bench read these figures in the CI run of commit 144fe05 (schematic of ref3t, phasegen and scdiv with the comparator, latch and DAC extracted). There each run took 260 s to 290 s of block deck and 350 s to 460 s of monitor deck, the two side by side, one ngspice thread each, among the other runs of CI.
 
-| Corner | Model trip | Transistor trip | trip_err_mv | Code | Raw offset |
-|---|---|---|---|---|---|
-| tt | 1.6185 V | 1.6185 V | 0 | 0 | −0.057 mV |
-| ss_cold | 1.5985 V | 1.5985 V | 0 | 0 | 0.616 mV |
-| ff_hot | 1.6365 V | 1.6425 V | 6 (missed, pending) | −1 | −3.237 mV |
+| Case | Model trip | Transistor trip | trip_err_mv | Code | Raw offset | Bit 0 step, positive and negative |
+|---|---|---|---|---|---|---|
+| tt | 1.6185 V | 1.6185 V | 0 | 0 | −0.057 mV | 3.12 mV, 3.27 mV |
+| ss_cold | 1.5985 V | 1.5985 V | 0 | 0 | 0.616 mV | 3.06 mV, 3.19 mV |
+| ff_hot | 1.6425 V | 1.6425 V | 0 | −1 | −3.237 mV | 3.18 mV, 3.37 mV |
+| tt, 1.95 V wake, seed 1 | 1.6325 V | 1.6335 V | 1 | 0 | 0.057 mV | 3.12 mV, 3.26 mV |
+| tt, 1.95 V wake, seed 2 | 1.6145 V | 1.6145 V | 0 | +1 | 3.939 mV | 3.12 mV, 3.27 mV |
 
-A thousand draws of the model at tt (`make model`, runs/model/tt) took 0.95 s against 213 s for the one monitor run beside them. Their sigma of 20.6 mV is above the 12.3 mV of the 30 transistor samples, because the residual column of runs/spread counts the systematic part of the comparator's supply dependence, which the draws then add as an offset that the search cannot see.
+The bit steps are at 1.62 V, where a 31st of the full scale is 2.90 mV at tt. Before the bits were stepped one at a time, ff_hot read 6 mV (Design failures, Model and logic).
+
+A thousand draws of the model at tt (`make model` at commit 626c00f, runs/model/tt) took 1.6 s against 230 s for the one monitor run beside them. Their sigma of 22.1 mV is above the 12.3 mV of the 30 transistor samples, because the residual column of runs/spread counts the systematic part of the comparator's supply dependence, which the draws then add as an offset that the search cannot see. One draw did not trip on the ramp and flagged only at the 1.40 V hold, which sets the table's lowest trip of 1.4000 V; the histogram in the same file and doc/plots/model_distribution_tt.png show the draws between 1.50 V and 1.75 V.
 
 ## Sign-off
 
@@ -112,13 +122,16 @@ Times on this machine, one ngspice thread each. The run times are the wall-clock
 
 | Run | Time |
 |---|---|
-| one monitor run (about 200 clock cycles, logic in Icarus, 5 mV per clock down to 1.70 V, then 1 mV per clock) | 173 s to 314 s |
-| one offset run (212 µs, logic in Icarus, reltol = 1e-4 from 75 µs on) | 287 s to 423 s |
-| the power run (128 µs, logic as gates, kit cells from their layouts) | 912 s |
-| the three small configurations, beside the whole macro | strongarm, trimdac and crossings each end within 10 minutes |
-| the whole CI (`.ci/run` on a fresh clone, 8 cores) | 2086 s |
+| one monitor run (about 200 clock cycles, logic in Icarus, 5 mV per clock down to 1.70 V, then 1 mV per clock) | 206 s to 309 s |
+| one offset run (148 µs, logic and the bench's searcher in Icarus, reltol = 1e-4 from 75 µs on) | 168 s to 312 s |
+| one model bench run (block deck and monitor deck side by side) | 347 s to 458 s |
+| the power run (128 µs, logic as gates, kit cells from their layouts) | 1005 s |
+| the flow bench (OpenROAD flow of the logic on two cores) | about 70 s |
+| the planted faults of the whole macro, after its rows | 154 s |
+| the three small configurations, beside the whole macro | strongarm, trimdac and crossings each end within 5 minutes |
+| the whole CI (`.ci/run` on a fresh clone, 8 cores) | 2050 s |
 
-The whole CI is still over its 30 minute aim, which stands in signoff/pending. It took 2563 s in the CI run of commit 7a03a55. The offset deck now runs the 72-cycle wait at the default tolerance, and the monitor's ramp crosses the 50 mV above the trip window five times faster, with the same figures. The thirty offset runs (about 175 minutes of CPU) still set it.
+The whole CI is still over its 30 minute aim, which stands in signoff/pending. The offset bench now finds each threshold with a successive-approximation search of 13 firings instead of a ramp of 48, which took the summed run time of its thirty runs from 10,200 s (CI run of commit f52b250) to 6,170 s, but the model bench (five runs, each of a block deck and a monitor deck), the flow and the three planted faults of the whole macro came in beside it. The whole macro's rows hold about 16,000 s of single-thread runs, so the 8 cores set about 2,000 s, and its faults run after them.
 
 ## Logic
 
@@ -136,7 +149,7 @@ The command bench `flow` takes the logic through the kit's stock OpenROAD flow o
 | standard-cell area | 1436 µm², 42% of a 60 µm core in an 80 µm die |
 | unknown output bits after reset | 0 in 3578 samples |
 
-The flow figures are from `signoff sim signoff/atimon.toml flow --corner tt` at commit 15b70e7 on 2026-12-26, on the routed layout with extracted parasitics, and the run took 58 s on two cores. The reset count is from `signoff sim signoff/atimon.toml logic --corner tt` at the same commit, read from its command log, because that bench exited non-zero without the model's bench.
+The flow figures are from the CI run of commit 144fe05, on the routed layout with extracted parasitics, and equal those of `signoff sim signoff/atimon.toml flow --corner tt` at commit 15b70e7, which took 58 s on two cores. The reset count and the self-checking bench's failures (0) are from the same CI run.
 
 ## Departures from the plan
 
