@@ -140,7 +140,7 @@ The findings below come from hand calculation on the plan before any block was d
    * - R3-10
      - CI took 39 and 41 minutes, with the 1234 s power run ending last.
      - serious
-     - The power run's normal-mode window is 20 cycles instead of 100, which read 0.47% lower. Every configuration runs in ``make test``, the small ones beside the whole macro. The offset deck runs its wait at the default tolerance and the monitor's ramp steps 5 mV per clock above the trip window, with the same figures. CI took 2563 s in the CI run of commit 7a03a55 and 2086 s in that of commit 7e24195, still over 30 minutes (signoff/pending).
+     - The power run's normal-mode window is 20 cycles instead of 100, which read 0.47% lower. Every configuration runs in ``make test``, the small ones beside the whole macro. The offset deck runs its wait at the default tolerance and the monitor's ramp steps 5 mV per clock above the trip window, with the same figures. CI took 2563 s in the CI run of commit 7a03a55 and 2086 s in that of commit 7e24195. The offset bench then found each threshold by a search of 13 firings instead of a ramp of 48, and the model bench runs its two decks side by side, but with the model, the flow and three planted faults added CI took 2050 s in the CI run of commit 144fe05, still over 30 minutes (signoff/pending).
      - runs/power, the CI log's closing time
    * - R3-11
      - The normal-mode ramp of the offset bench did not have to cross the threshold by a known margin.
