@@ -197,3 +197,7 @@ The model missed the trip at ff_hot by 6 mV
 The first normal decisions see VREF still recovering from calibration
   With the offset bench's threshold search in place of its ramp, the normal connection's first firing was read for vref_hold, and INN sat 0.27 mV below the settled VREF at ss_cold (sample 7), against the row's 0.2 mV, falling to 0.17, 0.11, 0.08 and 0.06 mV in the next four cycles. VREF takes a few cycles to recover from the change of connection. The ramp had crossed its threshold only about fifteen cycles after the change, so it never read those cycles. The row is meant for the hold near the trip, where the macro has long been in normal mode, so the bench now holds the lowest code for six cycles after the change and reads the hold on the search that follows. The first decision after READY still sees INN up to 0.27 mV low at ss_cold, about 3 mV at VDD, which is not mended.
   Run: the offset bench in the CI run of commit 17dcfe2 (comparator, latch and DAC extracted, the other blocks schematic), read firing by firing; then offset at ss_cold on seven samples (signoff sim) with the new deck.
+
+The offset bench's ramps took two thirds of each offset run
+  Each ramp of X took 48 cycles at reltol=1e-4, 178 s of a 232 s run at tt with nothing else on the machine. A successive-approximation search of X by a bench searcher in the same Icarus simulation as the logic now finds each threshold in 13 firings, and the run took 128 s. At tt seeds 1 and 2 the raw offset moved by −0.068 mV and +0.044 mV against the ramp, within the two reads' 0.1 mV steps, and over the thirty samples of CI the worst residuals moved by at most 0.05 mV. The search first tries both ends of its span and ends by trying the step above its result and the result again, so a decision that misled it shows as a high decision above a low one, which the offset script fails on.
+  Run: offset at tt with rusage at each segment (scratch copies of the deck, unloaded), signoff sim of the new deck at tt on two samples, and the CI runs of commits f52b250 and 144fe05 (comparator, latch and DAC extracted, the other blocks schematic).
