@@ -168,10 +168,11 @@ The flow figures are from the CI run of commit 144fe05, on the routed layout wit
 | cells/ | one block per file, hand-written SPICE (unit capacitor instances typed out by tools/units.tcl), and the top level cells/atimon.spice |
 | layout/ | one Magic script per drawn cell: strongarm, srlatch and trimdac |
 | rtl/ | the calibration logic |
+| model/ | the real-number model of the analog core in SystemVerilog |
 | flow/ | the OpenROAD flow's configuration and constraints, and the openroad scripts that time and check its result |
 | benches/ | ngspice decks, one per transistor row, the solver settings that the loop decks include, and the co-simulation pins |
 | tools/ | synthesis, gate netlist, measurement, sweep and table scripts in Tcl, and the layout plotter in Python (the klayout module has no Tcl binding) |
-| tests/ | the logic testbench, measurement tests and their generated cases |
-| runs/ | recorded sweeps with the run that made them |
+| tests/ | the logic testbenches, the reset test, measurement tests, their cases and the planted faults |
+| runs/ | recorded sweeps and attempts with the run that made them (refsweep, crossings, spread, residual, startup, noise, model, power) |
 | doc/ | datasheet, design review, design failures, plots |
 | signoff/ | configurations (the whole macro, the two drawn blocks, the crossings), the locked limits, the shared cell lists and the pending list |
