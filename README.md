@@ -106,13 +106,14 @@ The project is judged by `signoff`, the sign-off command installed on the chip m
 | `make crossings` | runs the decision, trim and refstart benches at the seven crossings of signoff/crossings.toml, and the whole monitor at four of them, into runs/crossings/ |
 | `make spread` | runs the whole monitor on 30 mismatch samples at tt, ss_cold and ff_hot at reltol = 1e-4, with each block's own mismatch runs, into runs/spread/ (`SPREAD_SAMPLES=` and `OFFSET_SAMPLES=` change the counts) |
 | `make model` | runs the model bench at one corner (`CORNER=`, default tt) and 1000 draws of the model from the block spreads of runs/spread at that corner into runs/model/CORNER/ (`MODEL_DRAWS=` changes the count) |
+| `make area` | prints each block's device areas and estimates the drawn area of the blocks not yet drawn from margins fitted on the three drawn ones (tools/area.tcl) |
 | `make kitcells` | rewrites signoff/include/kitcells.toml, the kit cells that are simulated from their layouts |
 | `make slice` | times ten cycles of the whole circuit with the logic as gates |
 | `make noise CORNER=ss` | runs .noise of the reference at one corner on the schematic and compares each run with the closed form (CORNER is tt by default, ss and ff stand for ss_cold and ff_hot, and those names are accepted too) |
 | `tclsh tools/noise.tcl OPFILE` | the reference's closed-form thermal and flicker noise, integrated over its dominant pole, from the operating point that the refnoise bench writes to refnoise.op in its run folder |
 | `tclsh tools/logic.tcl` | runs the reset test and the self-checking bench of the logic in Icarus, in build/logic |
 | `tclsh tools/flow.tcl` | takes the logic through the OpenROAD flow in build/flow and prints its violations and slacks |
-| `make plots` | redraws the datasheet curves from runs/refsweep and the last tt monitor run, and the layout plots from build/gds |
+| `make plots` | redraws the datasheet curves from runs/refsweep, runs/model, the last tt monitor run and the last `signoff run` (`MONITOR_CSV=` and `VALUES_CSV=` point elsewhere), and the layout plots from build/gds |
 
 `.ci/run` installs what is missing, builds from source and runs `make test`. It needs ngspice 45, Icarus Verilog 13, Yosys with read_slang, Verilator, Magic, Netgen, KLayout, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, tclsh with tcllib, the sky130A PDK in `$PDK_ROOT`, and `signoff`. `make plots` also needs ImageMagick and the klayout Python module in `$PYTHON_EXE`.
 
