@@ -18,7 +18,7 @@ CLK --[dlclkp: EN & !PD]--> GCLK --------------> phasegen (PH_RST, PH_STEP, PH_C
 
 ## Results
 
-All figures are from the CI run of commit 144fe05 (`.ci/run` on a fresh clone, 2026-12-26, with an empty HOME, rc 0), read from the logs that `signoff run` keeps of each bench at each corner. The comparator, its latch and the trim DAC are simulated from their extracted layouts (capacitance only), and the reference, divider and phase generator from their schematics with estimated wire loads. The view column says which view a row's own block was in. That run ended SIGNOFF OPEN for signoff/atimon.toml, with residual_offset missed and on the pending list, and SIGNOFF PASS for signoff/strongarm.toml, signoff/trimdac.toml and signoff/crossings.toml. Its three planted faults in the whole macro and the one in the trim DAC's layout were each caught.
+All figures are from the CI run of commit 144fe05 (`.ci/run` on a fresh clone, 2026-12-26, with an empty HOME, rc 0), read from the logs that `signoff run` keeps of each bench at each corner. The comparator, its latch and the trim DAC are simulated from their extracted layouts (capacitance only), and the reference, divider and phase generator from their schematics with estimated wire loads. The view column says which view a row's own block was in. That run ended SIGNOFF OPEN for signoff/atimon.toml, with residual_offset missed and on the pending list, and SIGNOFF PASS for signoff/strongarm.toml, signoff/trimdac.toml and signoff/crossings.toml. Its three planted faults in the whole macro and the one in the trim DAC's layout were each caught. The CI run of commit d4f4597, after changes to documents and to where two project rows are written, gave the same figures and verdicts in 2062 s.
 
 | Row | Limit | View | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
