@@ -2,13 +2,13 @@
 # tclsh tests/area_test.tcl
 # Known-answer cases for tools/area.tcl on tests/cases/area.
 
-set root [file normalize [file join [file dirname [info script]] ..]]
-set cases [file join $root tests cases area]
-set netlist [file join $cases good.spice]
-set lef [file join $cases cells.lef]
-set checks 0
-set failures 0
+set bench area
+source [file join [file dirname [info script]] harness.tcl]
+set cases_folder [file join $root tests cases area]
+set netlist [file join $cases_folder good.spice]
+set lef [file join $cases_folder cells.lef]
 
+# Runs tools/area.tcl, whose figures are named CELL.FIGURE
 proc run {arguments} {
     global root
     set status [catch {exec tclsh [file join $root tools area.tcl] {*}$arguments 2>@1} output]
@@ -17,22 +17,6 @@ proc run {arguments} {
         if {[regexp {^([\w.]+) = (\S+)$} $line -> name value]} { dict set figures $name $value }
     }
     return $figures
-}
-
-proc expect {case figures name low high} {
-    global checks failures
-    incr checks
-    if {![dict exists $figures $name]} {
-        if {$low eq "absent"} return
-        puts "FAIL $case: no $name"
-        incr failures
-        return
-    }
-    set value [dict get $figures $name]
-    if {$low eq "absent" || $value < $low || $value > $high} {
-        puts "FAIL $case: $name = $value, expected [expr {$low eq "absent" ? "none" : "$low to $high"}]"
-        incr failures
-    }
 }
 
 # OUTLINES
@@ -63,7 +47,7 @@ foreach {case arguments} [list \
     no_lef [list top -- $netlist] \
     empty [list empty -- $netlist] \
     no_cell [list missing -- $netlist] \
-    no_netlist [list top -- [file join $cases missing.spice]] \
+    no_netlist [list top -- [file join $cases_folder missing.spice]] \
     bad_drawn [list -drawn pair=big top -- $netlist] \
     too_small [list -lef $lef -drawn pair=1.0 top -- $netlist] \
 ] {
@@ -72,5 +56,5 @@ foreach {case arguments} [list \
     expect $case $figures top.mos_um2 absent absent
 }
 
-puts "area measurement: $checks checks, $failures failures"
+puts "area measurement: $cases checks, $failures failures"
 exit [expr {$failures > 0}]

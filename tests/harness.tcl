@@ -1,7 +1,7 @@
 # tests/harness.tcl
-# Shared by the measurement tests. The sourcing test sets bench (monitor or
-# offset) first; run_case writes a table with tests/cases/BENCH/make_table.tcl
-# and runs tools/BENCH.tcl on it, and expect checks one figure of the result.
+# Shared by the measurement tests. The sourcing test sets bench first. For
+# monitor and offset, run_case writes a table with tests/cases/BENCH/make_table.tcl
+# and runs tools/BENCH.tcl on it; expect checks one figure of a result.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set work [file join $root build tests $bench]
