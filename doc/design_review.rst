@@ -100,7 +100,7 @@ The findings below come from hand calculation on the plan before any block was d
    * - R3-2
      - When PH_RST closed, the comparator's TAIL still sat near 1.15 V, and VREF stepped by +1.5 mV at tt. The VREF dummy MN8 took about twice MN7's share of channel charge.
      - serious
-     - The in-phase VREF dummy was replaced by anti-phase dummies of half the size of each switch on VREF, and the X, INN and VREF switches are 0.84 µm. VREF now steps +0.71 mV at tt when PH_RST closes and is back within 0.06 mV when the hold opens. INN still sits about 1.3 mV above VREF when the hold closes, because the comparator's TAIL is left high, which no row sees yet. The first normal-mode cycles after calibration hold INN up to 0.27 mV low at ss_cold while VREF recovers from the change of connection (0.06 mV by the fifth cycle); the row reads the normal search, which starts six cycles after the change, and that first-cycle error is not mended (Design failures).
+     - The in-phase VREF dummy was replaced by anti-phase dummies of half the size of each switch on VREF, and the X, INN and VREF switches are 0.84 µm. VREF now steps +0.71 mV at tt when PH_RST closes and is back within 0.06 mV when the hold opens. INN still sits about 1.3 mV above VREF when the hold closes, because the comparator's TAIL is left high, which no row sees yet. The first normal-mode cycles after calibration hold INN up to 0.27 mV low at ss_cold while VREF recovers from the change of connection (0.06 mV by the fifth cycle; offset bench in the CI run of commit 17dcfe2, comparator, latch and DAC extracted, the other blocks schematic); the row reads the normal search, which starts six cycles after the change, and that first-cycle error is not mended (Design failures).
      - offset bench ``vref_hold_mv``, the project's row vref_hold at every corner
    * - R3-3
      - The plan's contributors explained 16.9 mV of the 24 mV trip sigma at tt, and the ss_cold trip sat 17 mV lower than its VREF explained.

@@ -127,7 +127,7 @@ Times on this machine, one ngspice thread each. The run times are the wall-clock
 | one offset run (148 µs, logic and the bench's searcher in Icarus, reltol = 1e-4 from 75 µs on) | 168 s to 312 s |
 | one model bench run (block deck and monitor deck side by side) | 347 s to 458 s |
 | the power run (128 µs, logic as gates, kit cells from their layouts) | 1005 s |
-| the flow bench (OpenROAD flow of the logic on two cores) | about 70 s |
+| the flow bench (OpenROAD flow of the logic on two cores) | 124 s |
 | the planted faults of the whole macro, after its rows | 154 s |
 | the three small configurations, beside the whole macro | strongarm, trimdac and crossings each end within 5 minutes |
 | the whole CI (`.ci/run` on a fresh clone, 8 cores) | 2050 s |
@@ -148,9 +148,9 @@ The command bench `flow` takes the logic through the kit's stock OpenROAD flow o
 | setup slack at ff_n40C_1v95 | 399.168 ns |
 | hold slack at ff_n40C_1v95 | 0.179 ns |
 | standard-cell area | 1436 µm², 42% of a 60 µm core in an 80 µm die |
-| unknown output bits after reset | 0 in 3578 samples |
+| unknown output bits after reset | 0 |
 
-The flow figures are from the CI run of commit 144fe05, on the routed layout with extracted parasitics, and equal those of `signoff sim signoff/atimon.toml flow --corner tt` at commit 15b70e7, which took 58 s on two cores. The reset count and the self-checking bench's failures (0) are from the same CI run.
+The flow figures are from the CI run of commit 144fe05, on the routed layout with extracted parasitics, and equal those of `signoff sim signoff/atimon.toml flow --corner tt` at commit 15b70e7, which took 58 s on two cores. The reset count and the self-checking bench's failures (0) are from the same CI run, in Icarus on the RTL and, for the self-checking bench, the model. A run of tools/logic.tcl by hand at commit 15b70e7 sampled the outputs 3578 times after the 25 resets and found no unknown bit.
 
 ## Departures from the plan
 
