@@ -8,7 +8,7 @@ comma := ,
 empty :=
 space := $(empty) $(empty)
 
-.PHONY: all logic kitcells layout refsweep tt corners crossings spread area noise model slice plots check test clean
+.PHONY: all logic kitcells layout refsweep tt corners crossings spread spread-bound area noise model slice plots check test clean
 
 all: logic build/offset_bench.vvp build/model_search.vvp build/model_run.vvp
 
@@ -120,11 +120,38 @@ spread: all layout
 	            --out build/signoff/spread/$$corner/$$bench > build/signoff/spread/$$corner.$$bench.log 2>&1; \
 	    done; \
 	done
-	tclsh tools/spread.tcl runs/spread/spread.md build/signoff/spread/*/*
+	tclsh tools/spread.tcl runs/spread/spread.md $(foreach corner,tt ss_cold ff_hot,build/signoff/spread/$(corner)/*)
+	$(MAKE) --no-print-directory spread-bound
 	{ echo "command: make spread SPREAD_SAMPLES=$(SPREAD_SAMPLES) OFFSET_SAMPLES=$(OFFSET_SAMPLES)"; \
 	  date -u +"date: %Y-%m-%d %H:%M UTC"; \
 	  echo "commit: $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches layout || echo ' with uncommitted changes')"; \
-	  echo "options: reltol=1e-4"; grep -h "^Not a sign-off" build/signoff/spread/*.log | sort -u; } > runs/spread/run.txt
+	  echo "options: reltol=1e-4"; echo "bound: crossings take the block runs of $(BOUND_LIKE)"; \
+	  grep -h "^Not a sign-off" build/signoff/spread/*.log | sort -u; } > runs/spread/run.txt
+
+# Trip bound at nominal devices: the rows' corners and temperatures, the 1.95 V
+# wake at ss_cold (with ten mismatch samples), and the crossings that move the
+# trip point, against the offset and ratio runs of the spread. A crossing takes
+# the block runs of the corner named in BOUND_LIKE. A missed row leaves its
+# figures for the table, so the runs' own verdicts are not used.
+BOUND_LIKE := ff_1v4_hot_rclow=ff_hot ff_1v95_hot_rchigh=ff_hot ss_1v4_cold_rclow=ss_cold fs_1v4_cold_rchigh=ss_cold
+BOUND_TRIPS := nominal_tt nominal wake wake_samples crossings
+spread-bound:
+	rm -rf build/signoff/spread/bound
+	mkdir -p build/signoff/spread/bound runs/spread
+	printf 'include = "signoff/crossings.toml"\n\n[spice]\noptions = "reltol=1e-4"\n' > build/spread_crossings.toml
+	-$(SIGNOFF) sim build/spread.toml monitor --corner tt --at temp=27 --samples 0 -j 8 \
+	    --out build/signoff/spread/bound/nominal_tt > build/signoff/spread/bound.nominal_tt.log 2>&1
+	-$(SIGNOFF) sim build/spread.toml monitor --corner ss_cold,ff_hot --at temp=0,85 --samples 0 -j 8 \
+	    --out build/signoff/spread/bound/nominal > build/signoff/spread/bound.nominal.log 2>&1
+	-$(SIGNOFF) sim build/spread.toml monitor --corner ss_cold --at vdd=1.95 --at temp=0,85 --samples 0 -j 8 \
+	    --out build/signoff/spread/bound/wake > build/signoff/spread/bound.wake.log 2>&1
+	-$(SIGNOFF) sim build/spread.toml monitor --corner ss_cold --at vdd=1.95 --at temp=0 --samples 10 -j 8 \
+	    --out build/signoff/spread/bound/wake_samples > build/signoff/spread/bound.wake_samples.log 2>&1
+	-$(SIGNOFF) sim build/spread_crossings.toml monitor --corner $(TRIP_CROSSINGS) --samples 0 -j 8 \
+	    --out build/signoff/spread/bound/crossings > build/signoff/spread/bound.crossings.log 2>&1
+	tclsh tools/bound.tcl runs/spread/bound.md $(foreach run,$(BOUND_TRIPS),-trips build/signoff/spread/bound/$(run)) \
+	    $(foreach corner,tt ss_cold ff_hot,-blocks build/signoff/spread/$(corner)/offset -blocks build/signoff/spread/$(corner)/ratio) \
+	    $(foreach like,$(BOUND_LIKE),-like $(like))
 
 # Device areas of every block, and the drawn area of the blocks not yet drawn
 # estimated from the three drawn ones (their extracted areas from signoff run).

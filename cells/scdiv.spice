@@ -37,7 +37,7 @@ XMP7 resethold VSS hold1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.
 XMN9 resethold PH_RSTB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 XMN10 resethold VSS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, matches the NOR load
 XMN11 INN resethold VREF VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; as MN7, so INN and X take a like charge
-XCH INN VSS sky130_fd_pr__cap_mim_m3_1 W=21.5 L=21.5 ; 0.94 pF, with the 60 fF gate equal to C_X
+XCH INN VSS sky130_fd_pr__cap_mim_m3_1 W=29.35 L=29.35 ; 1.74 pF, so INN carries what X carries when the comparator fires
 
 * C_A PLATE DRIVER
 * The plate sits at VDD through every evaluation in both connections, and at
@@ -48,11 +48,13 @@ XMP8 plate1 PH_STEP VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.1
 XMP9 platen CAL plate1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 XMN12 platen PH_STEP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 XMN13 platen CAL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
-XMP10 plate platen VDD VDD sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3 ; holds the plate through the kick, 0.05 ns into C_A
+XMP10 plate platen VDD VDD sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3 ; holds the plate through the kick, 0.1 ns into C_A
 XMN14 plate platen VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; half of XMP10
 
-* C_A, 9 UNITS
+* C_A, 17 UNITS
 * Unit instances in this cell are typed out by tools/units.tcl.
+* The capacitor corner moves the trip by VREF times the non-MIM capacitance
+* on X over C_A, so C_A is sized for that move and C_B then centres k.
 XCA0 X plate sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCA1 X plate sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCA2 X plate sky130_fd_pr__cap_mim_m3_1 W=2 L=2
@@ -62,8 +64,16 @@ XCA5 X plate sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCA6 X plate sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCA7 X plate sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCA8 X plate sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCA9 X plate sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCA10 X plate sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCA11 X plate sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCA12 X plate sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCA13 X plate sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCA14 X plate sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCA15 X plate sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCA16 X plate sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 
-* C_B COARSE, 64 UNITS
+* C_B COARSE, 144 UNITS
 XCB0 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCB1 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCB2 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
@@ -128,9 +138,89 @@ XCB60 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCB61 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCB62 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCB63 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB64 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB65 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB66 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB67 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB68 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB69 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB70 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB71 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB72 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB73 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB74 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB75 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB76 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB77 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB78 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB79 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB80 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB81 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB82 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB83 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB84 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB85 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB86 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB87 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB88 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB89 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB90 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB91 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB92 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB93 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB94 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB95 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB96 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB97 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB98 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB99 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB100 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB101 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB102 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB103 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB104 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB105 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB106 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB107 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB108 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB109 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB110 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB111 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB112 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB113 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB114 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB115 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB116 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB117 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB118 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB119 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB120 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB121 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB122 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB123 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB124 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB125 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB126 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB127 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB128 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB129 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB130 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB131 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB132 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB133 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB134 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB135 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB136 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB137 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB138 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB139 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB140 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB141 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB142 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCB143 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 
-* C_B FINE, 11 UNITS
-* One unit moves k by about 1 %, or the trip point by about 16 mV.
+* C_B FINE, 14 UNITS
+* One unit moves k by about 0.5 %, or the trip point by about 9 mV.
 XCF0 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCF1 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCF2 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
@@ -142,9 +232,13 @@ XCF7 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCF8 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCF9 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCF10 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCF11 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCF12 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCF13 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 
 * WIRE LOADS
-CWX X VSS 10f
+* The estimate on X grows with the side of the array, which doubled in units.
+CWX X VSS 14f
 CWI INN VSS 5f
-CWP plate VSS 3f
+CWP plate VSS 4f
 .ends scdiv

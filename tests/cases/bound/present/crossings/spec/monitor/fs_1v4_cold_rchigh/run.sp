@@ -1,0 +1,1 @@
+* run at fs, 1.4 V, 0 C, res high, cap high
