@@ -9,11 +9,11 @@
 * being stepped across (the wait counter of the gates gained counts without).
 * The pulse sources drive nothing; they only place the breakpoints.
 .option trtol=1
-* PH_CMP cannot fire before RUN rises, 76 us after the 2.2 us wake at the
-* earliest, so the firing breakpoints start at 70 us.
-Vstep1 step1 0 PULSE(0 1 70.515u 5n 5n 5n 1u)
-Vstep2 step2 0 PULSE(0 1 70.535u 5n 5n 5n 1u)
-Vstep3 step3 0 PULSE(0 1 70.555u 5n 5n 5n 1u)
+* PH_CMP cannot fire before RUN rises, so the firing breakpoints start at
+* t_firing, which each deck sets a few cycles before its first firing.
+Vstep1 step1 0 PULSE(0 1 {t_firing + 0.515u} 5n 5n 5n 1u)
+Vstep2 step2 0 PULSE(0 1 {t_firing + 0.535u} 5n 5n 5n 1u)
+Vstep3 step3 0 PULSE(0 1 {t_firing + 0.555u} 5n 5n 5n 1u)
 Vfall1 fall1 0 PULSE(0 1 1.2n 1n 1n 1n 1u)
 Vfall2 fall2 0 PULSE(0 1 5.2n 1n 1n 1n 1u)
 Vrise1 rise1 0 PULSE(0 1 0.5012u 1n 1n 1n 1u)

@@ -8,7 +8,7 @@ atimon monitor: wake, calibrate, hold at 1.80 V, ramp through the trip point
 * trip window, and on at 1 mV per clock from 124, 3 hold at 1.40 V from the
 * third clock after FLAG sets on the ramp (or from 295 at the latest, below
 * the bottom of the window). A trip inside the window is read to 1 mV.
-.param t_wake=2.2u t_hold=102u t_ramp=114u t_fine=124u t_low=295u t_end=305u
+.param t_wake=2.2u t_hold=102u t_ramp=114u t_fine=124u t_low=295u t_end=305u t_firing=70u
 .param v_ramp_end={1.70 - 1e-3 * (295 - 124 - 1)}
 
 Vplan plan 0 PWL(0 {vdd} {t_hold} {vdd} {t_hold + 1u} 1.80 {t_ramp - 1u} 1.80 {t_ramp} 1.75
@@ -71,8 +71,6 @@ Bdrive_trim0 a_trim0 0 V = v(vdd) * v(u_trim0)
 Bdrive_half a_half 0 V = v(vdd) * v(u_half)
 Bdrive_cal a_cal 0 V = v(vdd) * v(u_cal)
 Bdrive_run a_run 0 V = v(vdd) * v(u_run)
-Bdrive_ready a_ready 0 V = v(vdd) * v(u_ready)
-Bdrive_flag a_flag 0 V = v(vdd) * v(u_flag)
 Xbuf_trim5 a_trim5 0 0 vdd vdd trim5 sky130_fd_sc_hd__buf_2
 Xbuf_trim4 a_trim4 0 0 vdd vdd trim4 sky130_fd_sc_hd__buf_2
 Xbuf_trim3 a_trim3 0 0 vdd vdd trim3 sky130_fd_sc_hd__buf_2
@@ -82,8 +80,12 @@ Xbuf_trim0 a_trim0 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_2
 Xbuf_half a_half 0 0 vdd vdd half sky130_fd_sc_hd__buf_2
 Xbuf_cal a_cal 0 0 vdd vdd cal sky130_fd_sc_hd__buf_2
 Xbuf_run a_run 0 0 vdd vdd run sky130_fd_sc_hd__buf_2
-Xbuf_ready a_ready 0 0 vdd vdd ready sky130_fd_sc_hd__buf_2
-Xbuf_flag a_flag 0 0 vdd vdd flag sky130_fd_sc_hd__buf_2
+
+* READ BACK
+* READY and FLAG leave the macro and load nothing in it, so no kit
+* buffer drives them.
+Bready ready 0 V = v(vdd) * v(u_ready)
+Bflag flag 0 V = v(vdd) * v(u_flag)
 
 .save v(timer) v(vdd) v(segment) v(clk) v(en) v(ready) v(flag) v(run) v(vref) v(xtop.ph_cmp) v(cal)
 * SOLVER

@@ -1,15 +1,18 @@
 atimon offset: search on the real reference, then the comparator threshold in both connections near the trip
 
 * SEGMENTS (us)
-* 0 wake at 2.2 and search, READY at 87.0
-* 1 final code in the calibration connection at the wake supply, from 87.2
-* 2 supply moves to v_trip over 2 us, from 92.2
-* 3 search of X in the calibration connection, from 96.2
-* 4 normal connection from the clock fall at 109, X at the lowest code
-* 5 search of X in the normal connection, from 115.2
-* 6 clock stopped with PH_RST closed, so VREF settles, from 128.25
-.param t_wake=2.2u t_tight=75u t_rest=87.2u t_move=92.2u t_cal=96.2u t_normal=109u t_search=115.2u
-.param t_pause=128.25u t_end=148.25u
+* 0 wake at 2.2 and search, READY at 27.0
+* 1 final code in the calibration connection at the wake supply, from 27.2
+* 2 supply moves to v_trip over 2 us, from 32.2
+* 3 search of X in the calibration connection, from 36.2
+* 4 normal connection from the clock fall at 49, X at the lowest code
+* 5 search of X in the normal connection, from 55.2
+* 6 clock stopped with PH_RST closed, so VREF settles, from 68.25
+* PD is low from the start, so the operating point holds the reference
+* settled with X and INN on VREF, and the bench's logic waits 12 cycles
+* instead of 72 (the monitor judges the start-up).
+.param t_wake=2.2u t_tight=15u t_rest=27.2u t_move=32.2u t_cal=36.2u t_normal=49u t_search=55.2u
+.param t_pause=68.25u t_end=88.25u t_firing=10u
 .param v_trip=1.62
 
 Vsupply vdd 0 PWL(0 {vdd} {t_move} {vdd} {t_move + 2u} {v_trip})
@@ -27,7 +30,7 @@ Vclock_on clock_on 0 PWL(0 1 {t_pause} 1 {t_pause + 1n} 0)
 Ven_unit en_unit 0 PWL(0 0 {t_wake} 0 {t_wake + 1n} 1)
 Bclk clk_source 0 V = v(vbench) * v(clk_unit) * v(clock_on)
 Ben en_source 0 V = v(vbench) * v(en_unit)
-Bpd pd_source 0 V = v(vbench) * (1 - v(en_unit))
+Bpd pd_source 0 V = 0
 Xdrive_clk clk_source 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
 Xdrive_en en_source 0 0 vbench vbench en sky130_fd_sc_hd__buf_2
 Xdrive_pd pd_source 0 0 vbench vbench pd sky130_fd_sc_hd__buf_2
@@ -98,7 +101,6 @@ Bdrive_trim0 a_trim0 0 V = v(vdd) * v(u_trim0)
 Bdrive_half a_half 0 V = v(vdd) * v(u_half)
 Bdrive_cal a_cal 0 V = v(vdd) * v(u_cal)
 Bdrive_run a_run 0 V = v(vdd) * v(u_run)
-Bdrive_ready a_ready 0 V = v(vdd) * v(u_ready)
 Xbuf_trim5 a_trim5 0 0 vdd vdd trim5 sky130_fd_sc_hd__buf_2
 Xbuf_trim4 a_trim4 0 0 vdd vdd trim4 sky130_fd_sc_hd__buf_2
 Xbuf_trim3 a_trim3 0 0 vdd vdd trim3 sky130_fd_sc_hd__buf_2
@@ -108,7 +110,11 @@ Xbuf_trim0 a_trim0 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_2
 Xbuf_half a_half 0 0 vdd vdd half sky130_fd_sc_hd__buf_2
 Xbuf_cal a_cal 0 0 vdd vdd cal sky130_fd_sc_hd__buf_2
 Xbuf_run a_run 0 0 vdd vdd run sky130_fd_sc_hd__buf_2
-Xbuf_ready a_ready 0 0 vdd vdd ready sky130_fd_sc_hd__buf_2
+
+* READ BACK
+* READY leaves the macro and loads nothing in it, so no kit buffer
+* drives it.
+Bready ready 0 V = v(vdd) * v(u_ready)
 
 .save v(tight) v(vdd) v(segment) v(ready) v(ph_rst) v(ph_cmp) v(dec) v(x) v(inn) v(vref) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 * SOLVER
@@ -120,7 +126,7 @@ set num_threads=1
 * The offset is read to a tenth of a millivolt, and at the default reltol the
 * same sample gave decisions that disagreed by several millivolts between the
 * search and the ramp. The comparator cannot fire before RUN rises, about
-* 76 us after the wake, so the wait runs at the default reltol and everything
+* 16 us after the wake, so the wait runs at the default reltol and everything
 * from t_tight on at reltol=1e-4; tools/offset.tcl fails if a firing comes
 * before TIGHT rises. Seed 1 at tt gave the same figures, to the microvolt, as
 * a run at reltol=1e-4 throughout.

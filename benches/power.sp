@@ -3,7 +3,7 @@ atimon power: supply current in normal mode and in power-down with the clock run
 .include cells/atimon.spice
 .include build/atimon_cal_gates.spice
 
-.param t_wake=2.2u t_pd=108u t_end=128u
+.param t_wake=2.2u t_pd=108u t_end=128u t_firing=70u
 
 Vsupply vdd 0 {vdd}
 

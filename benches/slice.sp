@@ -3,7 +3,7 @@ atimon slice: ten clock cycles of the whole circuit with the logic as gates
 .include cells/atimon.spice
 .include build/atimon_cal_gates.spice
 
-.param t_wake=0.2u t_pd=20u t_end=10.2u
+.param t_wake=0.2u t_pd=20u t_end=10.2u t_firing=70u
 
 Vsupply vdd 0 {vdd}
 

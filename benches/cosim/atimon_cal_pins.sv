@@ -1,7 +1,9 @@
 // Scalar pins around the calibration logic for ngspice d_cosim.
 `timescale 1ns / 1ps
 
-module atimon_cal_pins (
+module atimon_cal_pins #(
+  parameter int N_WAIT = 72
+) (
   input  logic clk,
   input  logic en,
   input  logic pd,
@@ -19,7 +21,7 @@ module atimon_cal_pins (
   output logic flag
 );
 
-  atimon_cal logic_core (
+  atimon_cal #(.N_WAIT(N_WAIT)) logic_core (
     .clk,
     .en,
     .pd,

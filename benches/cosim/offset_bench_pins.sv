@@ -32,7 +32,10 @@ module offset_bench_pins (
   output logic c0
 );
 
-  atimon_cal_pins logic_pins (.*);
+  // The bench starts from an operating point with the reference running, so
+  // twelve cycles of wait are enough for X, INN and VREF to reach their
+  // switched steady state.
+  atimon_cal_pins #(.N_WAIT(12)) logic_pins (.*);
 
   offset_search searcher (.*);
 
