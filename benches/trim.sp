@@ -1,4 +1,4 @@
-* trim span of the DAC at the comparator input
+* trim span and code steps of the DAC at the comparator input
 
 * SUPPLY AND REFERENCE
 VDD VDD 0 {vdd}
@@ -7,24 +7,45 @@ VPD PD 0 0
 XREF VDD VSS PD VREF ref3t
 
 * CLOCK AND CONTROL
-* Cycle 1 runs at zero, 2 at +31, 3 at -31, 4 and 5 at zero with the half step on BN and BP.
-* Codes change 3 ns after CLK falls, while PH_STEP may still be high.
+* One code per clock cycle, read at 0.95 us into the cycle: 0 warm-up, 1 zero,
+* 2 at +31, 3 at -31, 4 and 5 at zero with the half step on BN and on BP,
+* 6 to 10 each bit of the positive array alone, 11 to 15 each bit of the
+* negative array alone. Codes change 3 ns after CLK falls, as the logic's do,
+* while PH_STEP may still be high.
 VCLKIN clkin 0 pulse(0 {vdd} 0.5u 1n 1n 0.499u 1u)
 XCLK clkin VSS VSS VDD VDD CLK sky130_fd_sc_hd__buf_2
 VRUN run 0 {vdd}
 RRUN run RUN 2k
 VCAL cal 0 {vdd}
 RCAL cal CAL 2k
-VT5 t5 0 pwl(0 {vdd} 3.003u {vdd} 3.004u 0 4.003u 0 4.004u {vdd} 5.003u {vdd} 5.004u 0)
+VT5 t5 0 pwl(0 {vdd} 3.003u {vdd} 3.004u 0 4.003u 0 4.004u {vdd} 5.003u {vdd} 5.004u 0
++ 6.003u 0 6.004u {vdd} 11.003u {vdd} 11.004u 0)
 RT5 t5 TRIM5 2k
-VBITS bits 0 pwl(0 0 2.003u 0 2.004u {vdd} 4.003u {vdd} 4.004u 0)
-RT4 bits TRIM4 2k
-RT3 bits TRIM3 2k
-RT2 bits TRIM2 2k
-RT1 bits TRIM1 2k
-RT0 bits TRIM0 2k
-VHALF half 0 pwl(0 0 4.003u 0 4.004u {vdd})
+VT4 t4 0 pwl(0 0 2.003u 0 2.004u {vdd} 4.003u {vdd} 4.004u 0
++ 10.003u 0 10.004u {vdd} 11.003u {vdd} 11.004u 0 15.003u 0 15.004u {vdd})
+RT4 t4 TRIM4 2k
+VT3 t3 0 pwl(0 0 2.003u 0 2.004u {vdd} 4.003u {vdd} 4.004u 0
++ 9.003u 0 9.004u {vdd} 10.003u {vdd} 10.004u 0 14.003u 0 14.004u {vdd} 15.003u {vdd} 15.004u 0)
+RT3 t3 TRIM3 2k
+VT2 t2 0 pwl(0 0 2.003u 0 2.004u {vdd} 4.003u {vdd} 4.004u 0
++ 8.003u 0 8.004u {vdd} 9.003u {vdd} 9.004u 0 13.003u 0 13.004u {vdd} 14.003u {vdd} 14.004u 0)
+RT2 t2 TRIM2 2k
+VT1 t1 0 pwl(0 0 2.003u 0 2.004u {vdd} 4.003u {vdd} 4.004u 0
++ 7.003u 0 7.004u {vdd} 8.003u {vdd} 8.004u 0 12.003u 0 12.004u {vdd} 13.003u {vdd} 13.004u 0)
+RT1 t1 TRIM1 2k
+VT0 t0 0 pwl(0 0 2.003u 0 2.004u {vdd} 4.003u {vdd} 4.004u 0
++ 6.003u 0 6.004u {vdd} 7.003u {vdd} 7.004u 0 11.003u 0 11.004u {vdd} 12.003u {vdd} 12.004u 0)
+RT0 t0 TRIM0 2k
+VHALF half 0 pwl(0 0 4.003u 0 4.004u {vdd} 6.003u {vdd} 6.004u 0)
 RHALF half HALF 2k
+
+* UNDRAWN BLOCKS
+* The DAC's own configuration lists drawn cells only, so the reference, the
+* phases and the divider are read in from their schematics here. Where they are
+* cells of the configuration, as in the macro's, that copy is used instead.
+.include ../cells/ref3t.spice
+.include ../cells/phasegen.spice
+.include ../cells/scdiv.spice
 
 * DUT
 XPG VDD VSS CLK RUN PH_RST PH_RSTB PH_STEP PH_STEPB PH_CMP PH_CMPB phasegen
@@ -38,38 +59,77 @@ CCLK PH_CMP VSS 20f ; comparator clock input, estimated
 
 .control
 set num_threads=1
+* A bit step is read to a few microvolts. The 20 ns step limit keeps the
+* flat part of each cycle cheap, and the figures agree with a 1 ns limit to
+* 0.01%.
+option reltol=1e-4
 save v(X) v(XDAC.BP) v(XDAC.BN)
 
 * CORNER SUPPLY
-tran 1n 6.05u
+tran 1n 16.05u 0 20n
 linearize v(X) v(XDAC.BP) v(XDAC.BN)
 let zero = v(X)[1950]
-let pos = v(X)[2950]
-let neg = v(X)[3950]
-let span_pos_mv = 1000*(pos - zero)
-let span_neg_mv = 1000*(zero - neg)
+let span_pos_mv = 1000*(v(X)[2950] - zero)
+let span_neg_mv = 1000*(zero - v(X)[3950])
 let half_bn_mv = 1000*(v(X)[4950] - zero)
 let half_bp_mv = 1000*(v(X)[5950] - zero)
-let bp = v(XDAC.BP)[1000,6049]
-let bn = v(XDAC.BN)[1000,6049]
+let pos0 = 1000*(v(X)[6950] - zero)
+let pos1 = 1000*(v(X)[7950] - zero)
+let pos2 = 1000*(v(X)[8950] - zero)
+let pos3 = 1000*(v(X)[9950] - zero)
+let pos4 = 1000*(v(X)[10950] - zero)
+let neg0 = 1000*(zero - v(X)[11950])
+let neg1 = 1000*(zero - v(X)[12950])
+let neg2 = 1000*(zero - v(X)[13950])
+let neg3 = 1000*(zero - v(X)[14950])
+let neg4 = 1000*(zero - v(X)[15950])
+let bp = v(XDAC.BP)[1000,16049]
+let bn = v(XDAC.BN)[1000,16049]
 let bp_lo = vecmin(bp)
 let bp_hi = vecmax(bp)
 let bn_lo = vecmin(bn)
 let bn_hi = vecmax(bn)
-setplot const
-let corner_pos = tran2.span_pos_mv
-let corner_neg = tran2.span_neg_mv
+
+* CODE STEPS
+* The step into a code with t trailing zeros is bit t less every bit below it,
+* so five steps cover all 31 of an array.
+let sum_pos = pos0 + pos1 + pos2 + pos3 + pos4
+let sum_neg = neg0 + neg1 + neg2 + neg3 + neg4
+let mean_pos = sum_pos/31
+let mean_neg = sum_neg/31
+let steps_pos = vector(5)
+let steps_neg = vector(5)
+let steps_pos[0] = pos0
+let steps_pos[1] = pos1 - pos0
+let steps_pos[2] = pos2 - pos1 - pos0
+let steps_pos[3] = pos3 - pos2 - pos1 - pos0
+let steps_pos[4] = pos4 - pos3 - pos2 - pos1 - pos0
+let steps_neg[0] = neg0
+let steps_neg[1] = neg1 - neg0
+let steps_neg[2] = neg2 - neg1 - neg0
+let steps_neg[3] = neg3 - neg2 - neg1 - neg0
+let steps_neg[4] = neg4 - neg3 - neg2 - neg1 - neg0
+let step_pos_max = vecmax(steps_pos)/mean_pos
+let step_neg_max = vecmax(steps_neg)/mean_neg
+let step_pos_min = vecmin(steps_pos)/mean_pos
+let step_neg_min = vecmin(steps_neg)/mean_neg
+
+* HALF PLATES
+* The half step on BN is taken while the positive array is searched, and the
+* one on BP while the negative array is.
+let half_bn_ratio = -half_bn_mv/(mean_pos/2)
+let half_bp_ratio = half_bp_mv/(mean_neg/2)
 
 * 1.4 V
 alterparam vdd=1.4
 reset
-tran 1n 6.05u
+tran 1n 4.05u 0 20n
 linearize v(X) v(XDAC.BP) v(XDAC.BN)
 let zero = v(X)[1950]
 let span_pos_1v4_mv = 1000*(v(X)[2950] - zero)
 let span_neg_1v4_mv = 1000*(zero - v(X)[3950])
-let bp = v(XDAC.BP)[1000,6049]
-let bn = v(XDAC.BN)[1000,6049]
+let bp = v(XDAC.BP)[1000,4049]
+let bn = v(XDAC.BN)[1000,4049]
 let bp_min_v = min(vecmin(bp), tran2.bp_lo)
 let bp_max_v = max(vecmax(bp), tran2.bp_hi)
 let bn_min_v = min(vecmin(bn), tran2.bn_lo)
@@ -80,9 +140,21 @@ let half_bn_mv = tran2.half_bn_mv
 let half_bp_mv = tran2.half_bp_mv
 let span_mv = min(min(span_pos_mv, span_neg_mv), min(span_pos_1v4_mv, span_neg_1v4_mv))
 let lsb_mv_1v4 = min(span_pos_1v4_mv, span_neg_1v4_mv)/31
+let bit0_pos_lsb = tran2.pos0/tran2.mean_pos
+let bit0_neg_lsb = tran2.neg0/tran2.mean_neg
+let step_max_ratio = max(tran2.step_pos_max, tran2.step_neg_max)
+let step_min_ratio = min(tran2.step_pos_min, tran2.step_neg_min)
+let step_pos_max = tran2.step_pos_max
+let step_neg_max = tran2.step_neg_max
+let half_bn_ratio = tran2.half_bn_ratio
+let half_bp_ratio = tran2.half_bp_ratio
+let half_ratio_min = min(half_bn_ratio, half_bp_ratio)
+let half_ratio_max = max(half_bn_ratio, half_bp_ratio)
 
 * FIGURES
 print span_mv span_pos_mv span_neg_mv span_pos_1v4_mv span_neg_1v4_mv lsb_mv_1v4
 print bp_min_v bp_max_v bn_min_v bn_max_v half_bn_mv half_bp_mv
+print step_max_ratio step_min_ratio step_pos_max step_neg_max bit0_pos_lsb bit0_neg_lsb
+print half_ratio_min half_ratio_max half_bn_ratio half_bp_ratio
 .endc
 .end

@@ -181,6 +181,8 @@ XCBPG1 BP VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCBPG2 BP VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCBPG3 BP VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCBPG4 BP VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCBPG5 BP VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCBPG6 BP VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 
 * BP TO X
 XCSBP0 X BP sky130_fd_pr__cap_mim_m3_1 W=2 L=2
@@ -188,7 +190,6 @@ XCSBP1 X BP sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCSBP2 X BP sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCSBP3 X BP sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCSBP4 X BP sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-XCSBP5 X BP sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 
 * NEGATIVE ARRAY ON BN
 XCBN0_0 BN minus0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
@@ -261,6 +262,10 @@ XCBNG1 BN VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCBNG2 BN VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCBNG3 BN VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCBNG4 BN VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCBNG5 BN VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCBNG6 BN VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCBNG7 BN VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCBNG8 BN VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 
 * BN TO X
 XCSBN0 X BN sky130_fd_pr__cap_mim_m3_1 W=2 L=2
@@ -268,6 +273,5 @@ XCSBN1 X BN sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCSBN2 X BN sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCSBN3 X BN sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCSBN4 X BN sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-XCSBN5 X BN sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 
 .ends trimdac

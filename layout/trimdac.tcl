@@ -56,20 +56,22 @@ load trimdac -silent
 # ARRAY PLAN
 # Active grid of 13 rows by 12 columns inside a ring of dummy units. Columns
 # run P N N P P N N P ..., so each array is symmetric about the centre, and
-# N column c carries the plan of P column c^1 beside it. The series units sit
-# in the middle three rows of the four centre columns. The half unit and the
-# odd load unit of each array form one point-symmetric pair above and below
-# that block. Load and spare units (both plates on VSS) flank it, because a
-# bit unit there picked up 0.1 fF to the top plates on X, and a femtofarad on
-# X moves it about ten times more than one on BP. The other P units are taken
-# in point-symmetric pairs nearest the centre first: bit 0, bit 1, bit 2,
-# bit 3, bit 4, and the last spare pair at two corners.
-set rows 13
+# N column c carries the plan of P column c^1 beside it. The five series units
+# of P sit in rows 5 to 7 of columns 4 and 7, with a load unit in the sixth
+# place. X leaves that block to the left between rows 5 and 6, so no bit unit
+# stands beside the block or along that route: a femtofarad on X moves X about
+# fourteen times more than one on BP. Those places hold the load and spare
+# units (bottom plates on VSS), and the half unit stands in the one place left
+# over, beside the load in the block. The bit units are taken in
+# point-symmetric pairs nearest the centre first: bit 0, bit 1, bit 2, bit 3,
+# then bit 4.
+set rows 15
 set cols 12
-set pitchx 5.2 ;# capm to unrelated metal3 is 1.34 um
+set pitchx 5.4 ;# room in the column gap for the series strips
 set pitchy 4.4
 set array_x 4.0
 set array_y 33.6
+set loads 7 ;# P load units, the LSB setting; BN takes two more
 
 proc origin {col row} {
     global array_x array_y pitchx pitchy
@@ -77,11 +79,14 @@ proc origin {col row} {
 }
 proc side {col} { return [expr {($col % 4 == 0 || $col % 4 == 3) ? "P" : "N"}] }
 
-foreach row {5 6 7} { foreach col {4 7} { set plan($row,$col) series } }
-set plan(4,4) half
-set plan(8,7) load
-foreach {row col group} {5 3 load 6 3 load 7 3 spare 7 8 load 6 8 load 5 8 spare} {
-    set plan($row,$col) $group
+foreach {row col} {6 4 7 4 8 4 6 7 7 7} { set plan($row,$col) series }
+set quiet {8 7 7 3 7 8 6 3 8 8 7 0 7 11 6 0 8 11 8 3 6 8 5 4 9 7 9 4 5 7}
+set plan(8,8) half
+set index 0
+foreach {row col} $quiet {
+    if {[info exists plan($row,$col)]} continue
+    set plan($row,$col) [expr {$index < $loads ? "load" : "spare"}]
+    incr index
 }
 set pairs {}
 for {set row 0} {$row < $rows} {incr row} {
@@ -90,13 +95,13 @@ for {set row 0} {$row < $rows} {incr row} {
         if {[info exists seen($row,$col)]} continue
         set mirror "[expr {$rows - 1 - $row}],[expr {$cols - 1 - $col}]"
         set seen($mirror) 1
-        set distance [expr {hypot(($col - 5.5) * $pitchx, ($row - 6) * $pitchy)}]
+        set distance [expr {hypot(($col - 5.5) * $pitchx, ($row - 7) * $pitchy)}]
         lappend pairs [list $distance $row $col $mirror]
     }
 }
 set pairs [lsort -real -index 0 [lsort -integer -index 1 [lsort -integer -index 2 $pairs]]]
 set order {}
-foreach {group count} {bit0 1 bit1 2 bit2 4 bit3 8 bit4 16 spare 1} {
+foreach {group count} {bit0 1 bit1 2 bit2 4 bit3 8 bit4 16 spare 4} {
     for {set index 0} {$index < $count} {incr index} { lappend order $group }
 }
 if {[llength $order] != [llength $pairs]} { error "plan: [llength $pairs] pairs for [llength $order] groups" }
@@ -109,6 +114,16 @@ for {set row 0} {$row < $rows} {incr row} {
     for {set col 0} {$col < $cols} {incr col} {
         if {[side $col] eq "N"} { set plan($row,$col) $plan($row,[expr {$col ^ 1}]) }
     }
+}
+
+# BN carries two more load units than BP, because the BP buses and the BP
+# route round the ring put about 20 fF more on BP.
+set index 0
+foreach {row col} $quiet {
+    set col [expr {$col ^ 1}]
+    if {$plan($row,$col) ni {load spare}} continue
+    set plan($row,$col) [expr {$index < $loads + 2 ? "load" : "spare"}]
+    incr index
 }
 
 # Plate nets of a unit: top and bottom.
@@ -140,7 +155,7 @@ proc reach {net x} {
     lassign $span($net) low high
     set span($net) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
 }
-set buses {BN BP VSS plus0 plus1 plus2 plus3 plus4 halfplus minus0 minus1 minus2 minus3 minus4 halfminus}
+set buses {BN BP VSS plus0 plus1 plus2 plus3 plus4 minus0 minus1 minus2 minus3 minus4 halfminus halfplus}
 set index 0
 foreach net $buses {
     set level($net) [expr {$array_y - 2.6 - $index * 0.9}]
@@ -183,39 +198,80 @@ reach VSS $x
 
 # BOTTOM PLATES
 # Each unit has a metal3 strip beside its plate with a via2 down to the
-# metal2 track of its net. The tracks of a column run under it to the plate
-# buses. Strips point away from the gap that carries X, which took 0.15 fF
-# off the coupling of X to each of the bit 1 and bit 4 bottom plates.
+# metal2 track of its net, and the tracks of a column run under it to the
+# plate buses. Strips point away from the gap that carries X, and reach over
+# most of the gap, so that a track there sees its neighbour's strip and not
+# the BP or BN tab and strap above.
+#
+# In a column with series units, their BP or BN track runs in the gap to the
+# left of the column, between two VSS tracks and under a VSS metal3 strip, and
+# their own strips point into the block. A metal2 VSS plate lies under the
+# block, tracks that pass it drop to metal1 beneath, and VSS metal3 bars fill
+# the gaps above and below it. On metal2 under a series unit or beside the
+# bridge track, a bit track took 0.6 fF to 4.7 fF to the bridge, which made
+# bit 0 11% heavy.
 for {set col 0} {$col < $cols} {incr col} {
-    # The BP or BN track of the series units goes at the edge with the VSS
-    # track beside it, so that no bit track runs next to a bridge node.
     set tracks {}
+    set series {}
     for {set row 0} {$row < $rows} {incr row} {
-        set net [lindex [nets $row $col] 1]
+        lassign [nets $row $col] upper net
+        if {$upper eq "X"} { lappend series $row; continue }
         if {[lsearch -exact $tracks $net] < 0} { lappend tracks $net }
     }
     set tracks [lsort -command {apply {{a b} {
-        set rank {BP 0 BN 0 VSS 1}
-        set ra [expr {[dict exists $rank $a] ? [dict get $rank $a] : 2}]
-        set rb [expr {[dict exists $rank $b] ? [dict get $rank $b] : 2}]
-        return [expr {$ra - $rb}]
+        expr {($a ne "VSS") - ($b ne "VSS")}
     }}} $tracks]
-    if {[llength $tracks] > 8} { error "column $col needs [llength $tracks] tracks" }
+    if {[llength $tracks] > 7} { error "column $col needs [llength $tracks] tracks" }
     foreach net $tracks { set top($net) 0 }
+    lassign [origin $col 0] x0
     for {set row 0} {$row < $rows} {incr row} {
         lassign [origin $col $row] x y
-        set net [lindex [nets $row $col] 1]
-        set track [expr {$x - 1.6 + 0.48 * [lsearch -exact $tracks $net]}]
-        set direction [expr {$row < 6 ? -1 : 1}]
+        lassign [nets $row $col] upper net
+        if {$upper eq "X"} {
+            set direction [expr {$row == [lindex $series 0] ? 1 : -1}]
+            set near [expr {$y + $direction * 1.15}]
+            set far [expr {$y + $direction * 1.8}]
+            rect metal3 [expr {$x - 2.95}] [expr {min($near, $far)}] [expr {$x + 1.93}] [expr {max($near, $far)}]
+            square via2 [expr {$x - 2.75}] [expr {$y + $direction * 1.5}] 0.28
+            set bridge $net
+            set bridge_top [expr {max($y + $direction * 1.5 + 0.2, [lindex [origin $col [lindex $series 0]] 1] + 1.7)}]
+            continue
+        }
+        set direction [expr {$row < 7 ? -1 : 1}]
         set near [expr {$y + $direction * 1.15}]
         set far [expr {$y + $direction * 1.8}]
+        set track [expr {$x - 1.44 + 0.48 * [lsearch -exact $tracks $net]}]
         rect metal3 [expr {$x - 1.93}] [expr {min($near, $far)}] [expr {$x + 1.93}] [expr {max($near, $far)}]
         square via2 $track [expr {$y + $direction * 1.5}] 0.28
         set top($net) [expr {$y + $direction * 1.5 + 0.2}]
     }
+    if {[llength $series]} {
+        set first [lindex [origin $col [lindex $series 0]] 1]
+        set last [lindex [origin $col [lindex $series end]] 1]
+        set low [expr {$first - 1.5}]
+        set high [expr {$last + 1.5}]
+        rect metal2 [expr {$x0 - 2.15}] $low [expr {$x0 + 1.7}] $high
+        set track [expr {$x0 - 2.75}]
+        rect metal2 [expr {$track - 0.14}] [expr {$level($bridge) - 0.2}] [expr {$track + 0.14}] $bridge_top
+        via2 $track $level($bridge)
+        reach $bridge $track
+        foreach track [list [expr {$x0 - 3.25}] [expr {$x0 - 2.15}]] {
+            rect metal2 [expr {$track - 0.14}] [expr {$level(VSS) - 0.2}] [expr {$track + 0.14}] [expr {$high + 0.8}]
+            via2 $track $level(VSS)
+            reach VSS $track
+        }
+    }
     foreach net $tracks {
-        set track [expr {[lindex [origin $col 0] 0] - 1.6 + 0.48 * [lsearch -exact $tracks $net]}]
-        rect metal2 [expr {$track - 0.14}] [expr {$level($net) - 0.2}] [expr {$track + 0.14}] $top($net)
+        set track [expr {$x0 - 1.44 + 0.48 * [lsearch -exact $tracks $net]}]
+        set bottom [expr {$level($net) - 0.2}]
+        if {[llength $series] && $net ne "VSS" && $top($net) > $low} {
+            rect metal2 [expr {$track - 0.14}] $bottom [expr {$track + 0.14}] [expr {$low - 0.5}]
+            via1 $track [expr {$low - 0.5}]
+            rect metal1 [expr {$track - 0.14}] [expr {$low - 0.5}] [expr {$track + 0.14}] [expr {$high + 0.5}]
+            via1 $track [expr {$high + 0.5}]
+            set bottom [expr {$high + 0.5}]
+        }
+        rect metal2 [expr {$track - 0.14}] $bottom [expr {$track + 0.14}] $top($net)
         via2 $track $level($net)
         reach $net $track
     }
@@ -242,17 +298,22 @@ for {set col 0} {$col < $cols} {incr col} {
     for {set row 0} {$row < $rows} {incr row} {
         if {[lindex [nets $row $col] 0] ni {BP BN}} continue
         set y [lindex [origin $col $row] 1]
-        set direction [expr {$row < 6 ? -1 : 1}]
+        set direction [expr {$row < 7 ? -1 : 1}]
         set near [expr {$y + $direction * 0.7}]
         set far [expr {$y + $direction * 2.2}]
         rect metal4 [expr {$x - 0.6}] [expr {min($near, $far)}] [expr {$x + 0.6}] [expr {max($near, $far)}]
         square via4 $x [expr {$y + $direction * 1.6}] 1.18
     }
 }
+# The last P column has no N column to its right, so a BN strap over the
+# dummy ring gives its units the same neighbour as every other P unit. Without
+# it they were 0.13 fF light, which left bit 4 light and bit 0 heavy.
+set x [expr {[lindex [origin $cols 0] 0] - 0.73}]
+rect metal5 [expr {$x - 0.8}] [lindex $bnbus 0] [expr {$x + 0.8}] $high
 set strap_left [expr {[lindex [origin 0 0] 0] - 1.53}]
 set bp_x [expr {[lindex [origin $cols 0] 0] + 3.2}]
 rect metal5 $strap_left [lindex $bpbus 0] [expr {$bp_x + 0.8}] [lindex $bpbus 1]
-rect metal5 $strap_left [lindex $bnbus 0] [expr {[lindex [origin [expr {$cols - 1}] 0] 0] + 0.07}] [lindex $bnbus 1]
+rect metal5 $strap_left [lindex $bnbus 0] [expr {$x + 0.8}] [lindex $bnbus 1]
 
 # BP goes down outside the ring to its metal3 bus, BN from the middle of its
 # metal5 bus.
@@ -268,12 +329,15 @@ foreach {net x direction} [list BP $bp_x 1 BN $bn_x -1] {
 }
 
 # X
-# Series units joined in metal4 and taken out to the left between rows 5 and 6.
-set x_route_y [expr {[lindex [origin 0 5] 1] + $pitchy / 2.0}]
+# Series units joined in metal4 and taken out to the left between rows 6 and 7.
+set x_route_y [expr {[lindex [origin 0 6] 1] + $pitchy / 2.0}]
 foreach col {4 5 6 7} {
-    lassign [origin $col 5] x y5
-    set y7 [lindex [origin $col 7] 1]
-    rect metal4 [expr {$x - 1.2}] $y5 [expr {$x - 0.26}] $y7
+    set ends {}
+    for {set row 0} {$row < $rows} {incr row} {
+        if {$plan($row,$col) eq "series"} { lappend ends [lindex [origin $col $row] 1] }
+    }
+    set x [lindex [origin $col 0] 0]
+    rect metal4 [expr {$x - 1.2}] [lindex $ends 0] [expr {$x - 0.26}] [lindex $ends end]
 }
 rect metal4 0.4 [expr {$x_route_y - 0.25}] [expr {[lindex [origin 7 5] 0] - 0.26}] [expr {$x_route_y + 0.25}]
 pin X metal4 0.6 $x_route_y
