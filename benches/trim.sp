@@ -63,32 +63,46 @@ set num_threads=1
 * flat part of each cycle cheap, and the figures agree with a 1 ns limit to
 * 0.01%.
 option reltol=1e-4
-save v(X) v(XDAC.BP) v(XDAC.BN)
+save v(X) v(XDAC.BP) v(XDAC.BN) v(PH_CMP) v(VDD)
 
 * CORNER SUPPLY
+* X is read where PH_CMP rises, as the comparator would read it. Read later
+* in the cycle, the reset switches' leakage at 85 C had moved the half step
+* on BN by 5%.
 tran 1n 16.05u 0 20n
-linearize v(X) v(XDAC.BP) v(XDAC.BN)
-let zero = v(X)[1950]
-let span_pos_mv = 1000*(v(X)[2950] - zero)
-let span_neg_mv = 1000*(zero - v(X)[3950])
-let half_bn_mv = 1000*(v(X)[4950] - zero)
-let half_bp_mv = 1000*(v(X)[5950] - zero)
-let pos0 = 1000*(v(X)[6950] - zero)
-let pos1 = 1000*(v(X)[7950] - zero)
-let pos2 = 1000*(v(X)[8950] - zero)
-let pos3 = 1000*(v(X)[9950] - zero)
-let pos4 = 1000*(v(X)[10950] - zero)
-let neg0 = 1000*(zero - v(X)[11950])
-let neg1 = 1000*(zero - v(X)[12950])
-let neg2 = 1000*(zero - v(X)[13950])
-let neg3 = 1000*(zero - v(X)[14950])
-let neg4 = 1000*(zero - v(X)[15950])
-let bp = v(XDAC.BP)[1000,16049]
-let bn = v(XDAC.BN)[1000,16049]
-let bp_lo = vecmin(bp)
-let bp_hi = vecmax(bp)
-let bn_lo = vecmin(bn)
-let bn_hi = vecmax(bn)
+let read = vector(16)
+let early = vector(16)
+let middle = 0.5*v(VDD)[0]
+let k = 0
+while k < 16
+  let edge = k + 1
+  meas tran tcmp when v(PH_CMP)=$&middle rise=$&edge
+  meas tran xcmp find v(X) at=tcmp
+  meas tran xearly find v(X) at=tcmp-5n
+  let read[k] = xcmp
+  let early[k] = xearly
+  let k = k + 1
+end
+let zero = read[1]
+let span_pos_mv = 1000*(read[2] - zero)
+let span_neg_mv = 1000*(zero - read[3])
+let half_bn_mv = 1000*(read[4] - zero)
+let half_bp_mv = 1000*(read[5] - zero)
+let pos0 = 1000*(read[6] - zero)
+let pos1 = 1000*(read[7] - zero)
+let pos2 = 1000*(read[8] - zero)
+let pos3 = 1000*(read[9] - zero)
+let pos4 = 1000*(read[10] - zero)
+let neg0 = 1000*(zero - read[11])
+let neg1 = 1000*(zero - read[12])
+let neg2 = 1000*(zero - read[13])
+let neg3 = 1000*(zero - read[14])
+let neg4 = 1000*(zero - read[15])
+let settle_uv = 1e6*max(abs(read[2] - early[2]), abs(read[3] - early[3]))
+meas tran bp_lo min v(XDAC.BP) from=1u to=16.05u
+meas tran bp_hi max v(XDAC.BP) from=1u to=16.05u
+meas tran bn_lo min v(XDAC.BN) from=1u to=16.05u
+meas tran bn_hi max v(XDAC.BN) from=1u to=16.05u
 
 * CODE STEPS
 * The step into a code with t trailing zeros is bit t less every bit below it,
@@ -124,30 +138,37 @@ let half_bp_ratio = half_bp_mv/(mean_neg/2)
 alterparam vdd=1.4
 reset
 tran 1n 4.05u 0 20n
-linearize v(X) v(XDAC.BP) v(XDAC.BN)
-let zero = v(X)[1950]
-let span_pos_1v4_mv = 1000*(v(X)[2950] - zero)
-let span_neg_1v4_mv = 1000*(zero - v(X)[3950])
-let bp = v(XDAC.BP)[1000,4049]
-let bn = v(XDAC.BN)[1000,4049]
-let bp_min_v = min(vecmin(bp), tran2.bp_lo)
-let bp_max_v = max(vecmax(bp), tran2.bp_hi)
-let bn_min_v = min(vecmin(bn), tran2.bn_lo)
-let bn_max_v = max(vecmax(bn), tran2.bn_hi)
-let span_pos_mv = tran2.span_pos_mv
-let span_neg_mv = tran2.span_neg_mv
-let half_bn_mv = tran2.half_bn_mv
-let half_bp_mv = tran2.half_bp_mv
+meas tran tzero when v(PH_CMP)=0.7 rise=2
+meas tran tpos when v(PH_CMP)=0.7 rise=3
+meas tran tneg when v(PH_CMP)=0.7 rise=4
+meas tran xzero find v(X) at=tzero
+meas tran xpos find v(X) at=tpos
+meas tran xneg find v(X) at=tneg
+let span_pos_1v4_mv = 1000*(xpos - xzero)
+let span_neg_1v4_mv = 1000*(xzero - xneg)
+meas tran bp_lo min v(XDAC.BP) from=1u to=4.05u
+meas tran bp_hi max v(XDAC.BP) from=1u to=4.05u
+meas tran bn_lo min v(XDAC.BN) from=1u to=4.05u
+meas tran bn_hi max v(XDAC.BN) from=1u to=4.05u
+let bp_min_v = min(bp_lo, tran1.bp_lo)
+let bp_max_v = max(bp_hi, tran1.bp_hi)
+let bn_min_v = min(bn_lo, tran1.bn_lo)
+let bn_max_v = max(bn_hi, tran1.bn_hi)
+let span_pos_mv = tran1.span_pos_mv
+let span_neg_mv = tran1.span_neg_mv
+let half_bn_mv = tran1.half_bn_mv
+let half_bp_mv = tran1.half_bp_mv
 let span_mv = min(min(span_pos_mv, span_neg_mv), min(span_pos_1v4_mv, span_neg_1v4_mv))
 let lsb_mv_1v4 = min(span_pos_1v4_mv, span_neg_1v4_mv)/31
-let bit0_pos_lsb = tran2.pos0/tran2.mean_pos
-let bit0_neg_lsb = tran2.neg0/tran2.mean_neg
-let step_max_ratio = max(tran2.step_pos_max, tran2.step_neg_max)
-let step_min_ratio = min(tran2.step_pos_min, tran2.step_neg_min)
-let step_pos_max = tran2.step_pos_max
-let step_neg_max = tran2.step_neg_max
-let half_bn_ratio = tran2.half_bn_ratio
-let half_bp_ratio = tran2.half_bp_ratio
+let bit0_pos_lsb = tran1.pos0/tran1.mean_pos
+let bit0_neg_lsb = tran1.neg0/tran1.mean_neg
+let step_max_ratio = max(tran1.step_pos_max, tran1.step_neg_max)
+let step_min_ratio = min(tran1.step_pos_min, tran1.step_neg_min)
+let step_pos_max = tran1.step_pos_max
+let step_neg_max = tran1.step_neg_max
+let half_bn_ratio = tran1.half_bn_ratio
+let half_bp_ratio = tran1.half_bp_ratio
+let settle_uv = tran1.settle_uv
 let half_ratio_min = min(half_bn_ratio, half_bp_ratio)
 let half_ratio_max = max(half_bn_ratio, half_bp_ratio)
 
@@ -155,6 +176,6 @@ let half_ratio_max = max(half_bn_ratio, half_bp_ratio)
 print span_mv span_pos_mv span_neg_mv span_pos_1v4_mv span_neg_1v4_mv lsb_mv_1v4
 print bp_min_v bp_max_v bn_min_v bn_max_v half_bn_mv half_bp_mv
 print step_max_ratio step_min_ratio step_pos_max step_neg_max bit0_pos_lsb bit0_neg_lsb
-print half_ratio_min half_ratio_max half_bn_ratio half_bp_ratio
+print half_ratio_min half_ratio_max half_bn_ratio half_bp_ratio settle_uv
 .endc
 .end

@@ -265,7 +265,6 @@ XCBNG4 BN VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCBNG5 BN VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCBNG6 BN VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCBNG7 BN VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-XCBNG8 BN VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 
 * BN TO X
 XCSBN0 X BN sky130_fd_pr__cap_mim_m3_1 W=2 L=2

@@ -71,7 +71,7 @@ set pitchx 5.4 ;# room in the column gap for the series strips
 set pitchy 4.4
 set array_x 4.0
 set array_y 33.6
-set loads 7 ;# P load units, the LSB setting; BN takes two more
+set loads 7 ;# P load units, the LSB setting; BN takes one more
 
 proc origin {col row} {
     global array_x array_y pitchx pitchy
@@ -122,7 +122,7 @@ set index 0
 foreach {row col} $quiet {
     set col [expr {$col ^ 1}]
     if {$plan($row,$col) ni {load spare}} continue
-    set plan($row,$col) [expr {$index < $loads + 2 ? "load" : "spare"}]
+    set plan($row,$col) [expr {$index < $loads + 1 ? "load" : "spare"}]
     incr index
 }
 
