@@ -80,8 +80,8 @@ proc origin {col row} {
 proc side {col} { return [expr {($col % 4 == 0 || $col % 4 == 3) ? "P" : "N"}] }
 
 foreach {row col} {6 4 7 4 8 4 6 7 7 7} { set plan($row,$col) series }
-set quiet {8 7 7 3 7 8 6 3 8 8 7 0 7 11 6 0 8 11 8 3 6 8 5 4 9 7 9 4 5 7}
-set plan(8,8) half
+set quiet {8 7 7 3 7 8 6 3 8 8 7 0 7 11 6 0 8 11 8 3 6 8 5 4 9 7 9 4 5 7 12 0}
+set plan(2,11) half
 set index 0
 foreach {row col} $quiet {
     if {[info exists plan($row,$col)]} continue
@@ -101,7 +101,7 @@ for {set row 0} {$row < $rows} {incr row} {
 }
 set pairs [lsort -real -index 0 [lsort -integer -index 1 [lsort -integer -index 2 $pairs]]]
 set order {}
-foreach {group count} {bit0 1 bit1 2 bit2 4 bit3 8 bit4 16 spare 4} {
+foreach {group count} {bit0 1 bit1 2 bit2 4 bit3 8 bit4 16 spare 3} {
     for {set index 0} {$index < $count} {incr index} { lappend order $group }
 }
 if {[llength $order] != [llength $pairs]} { error "plan: [llength $pairs] pairs for [llength $order] groups" }
@@ -453,7 +453,9 @@ proc claim {count risers} {
     return $x
 }
 
-# Bridge reset, placed mid-row to keep the BP and BN buses short.
+# Bridge reset, placed at the end of the row, where no bit bus reaches. Its
+# risers crossed every bit bus when it stood mid-row, which put 0.07 fF to
+# 0.16 fF on each, and made bit 0 1% heavy.
 proc bridge_reset {} {
     global driver_pitch pmos_y nmos_y gate_y
     set x [claim 1 {0}]
@@ -473,7 +475,6 @@ proc bridge_reset {} {
 }
 
 for {set bit 0} {$bit < 5} {incr bit} {
-    if {$bit == 4} bridge_reset
     set x [claim 4 {3}]
     set xa [nand3 P$bit $x TRIM$bit TRIM5 0.42]
     set xi [expr {$xa + $driver_pitch}]
@@ -500,6 +501,7 @@ inverter 0 $x 0.42 TRIM5
 rect metal2 [expr {$x + 0.66}] [expr {$level(TRIM5B) - 0.2}] [expr {$x + 0.94}] $nmos_y
 via2 [expr {$x + 0.8}] $level(TRIM5B)
 
+bridge_reset
 set row_end [expr {$slot - $driver_pitch + 1.3}]
 
 # RAILS AND WELL
