@@ -175,7 +175,8 @@ XCBP4_31 BP plus4 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCBPH BP halfplus sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 
 * BP LOAD
-* Grounded units trim the bridge ratio to an LSB just above 2.0 mV at 1.4 V.
+* Grounded units set the LSB to 2.0 mV at 1.4 V. One unit more or less moves
+* it by about 1.2%, and one unit of C_X by about 1.0% the other way.
 XCBPG0 BP VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCBPG1 BP VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCBPG2 BP VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
@@ -185,6 +186,8 @@ XCBPG5 BP VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCBPG6 BP VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 
 * BP TO X
+* Five units. With six, the LSB needed about 17 more load units a side to come
+* down to 2.0 mV, more than the grid holds.
 XCSBP0 X BP sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCSBP1 X BP sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCSBP2 X BP sky130_fd_pr__cap_mim_m3_1 W=2 L=2
@@ -257,6 +260,8 @@ XCBN4_31 BN minus4 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCBNH BN halfminus sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 
 * BN LOAD
+* One unit more than BP, because the BP buses and the route round the ring
+* put more wiring on BP and the two arrays must step alike.
 XCBNG0 BN VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCBNG1 BN VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCBNG2 BN VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2

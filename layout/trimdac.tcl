@@ -54,17 +54,18 @@ proc device {type width} {
 load trimdac -silent
 
 # ARRAY PLAN
-# Active grid of 13 rows by 12 columns inside a ring of dummy units. Columns
+# Active grid of 15 rows by 12 columns inside a ring of dummy units. Columns
 # run P N N P P N N P ..., so each array is symmetric about the centre, and
 # N column c carries the plan of P column c^1 beside it. The five series units
-# of P sit in rows 5 to 7 of columns 4 and 7, with a load unit in the sixth
-# place. X leaves that block to the left between rows 5 and 6, so no bit unit
-# stands beside the block or along that route: a femtofarad on X moves X about
-# fourteen times more than one on BP. Those places hold the load and spare
-# units (bottom plates on VSS), and the half unit stands in the one place left
-# over, beside the load in the block. The bit units are taken in
+# of P sit in rows 6 to 8 of columns 4 and 7, with a load unit in the sixth
+# place. X leaves that block to the left between rows 6 and 7. No bit unit
+# stands next to the block or along that route, because a femtofarad on X
+# moves X about fourteen times more than one on BP. Those quiet places hold
+# the load and spare units (bottom plates on VSS). The half unit stands at the
+# right edge, where the missing N strap leaves a unit 0.07 fF light, which
+# offsets the route of a one-unit plate. The bit units are taken in
 # point-symmetric pairs nearest the centre first: bit 0, bit 1, bit 2, bit 3,
-# then bit 4.
+# bit 4, and spare pairs at the corners.
 set rows 15
 set cols 12
 set pitchx 5.4 ;# room in the column gap for the series strips
@@ -199,17 +200,13 @@ reach VSS $x
 # BOTTOM PLATES
 # Each unit has a metal3 strip beside its plate with a via2 down to the
 # metal2 track of its net, and the tracks of a column run under it to the
-# plate buses. Strips point away from the gap that carries X, and reach over
-# most of the gap, so that a track there sees its neighbour's strip and not
-# the BP or BN tab and strap above.
+# plate buses. Strips point away from the gap that carries X.
 #
 # In a column with series units, their BP or BN track runs in the gap to the
-# left of the column, between two VSS tracks and under a VSS metal3 strip, and
-# their own strips point into the block. A metal2 VSS plate lies under the
-# block, tracks that pass it drop to metal1 beneath, and VSS metal3 bars fill
-# the gaps above and below it. On metal2 under a series unit or beside the
-# bridge track, a bit track took 0.6 fF to 4.7 fF to the bridge, which made
-# bit 0 11% heavy.
+# left of the column between two VSS tracks, and their strips point into the
+# block. A metal2 VSS plate lies under the block, and tracks that pass it drop
+# to metal1 beneath. On metal2 under a series unit or beside the bridge track,
+# a bit track took 0.6 fF to 4.7 fF to the bridge, which made bit 0 11% heavy.
 for {set col 0} {$col < $cols} {incr col} {
     set tracks {}
     set series {}
