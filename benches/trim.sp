@@ -7,7 +7,7 @@ VPD PD 0 0
 XREF VDD VSS PD VREF ref3t
 
 * CLOCK AND CONTROL
-* One code per clock cycle, read at 0.95 us into the cycle: 0 warm-up, 1 zero,
+* One code per clock cycle, read where PH_CMP rises: 0 warm-up, 1 zero,
 * 2 at +31, 3 at -31, 4 and 5 at zero with the half step on BN and on BP,
 * 6 to 10 each bit of the positive array alone, 11 to 15 each bit of the
 * negative array alone. Codes change 3 ns after CLK falls, as the logic's do,
