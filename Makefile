@@ -224,6 +224,7 @@ check: all
 	tclsh tests/logic_test.tcl
 	tclsh tests/flow_test.tcl
 	tclsh tests/model_test.tcl
+	tclsh tests/bound_test.tcl
 
 # Every configuration in signoff/ is run whole. The small ones run beside the
 # whole-macro one, whose power run starts first and ends last.
