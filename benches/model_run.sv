@@ -14,7 +14,7 @@ module atimon_model_run;
   always #500 clk = ~clk;
 
   // PARAMETERS
-  real vref, vref_noise, ratio, lsb_positive, lsb_negative, half_down, half_up;
+  real vref, vref_noise, comparator_noise, ratio, lsb_positive, lsb_negative, half_down, half_up;
   real offset_wake, offset_trip, vdd_wake, vdd_trip;
   real sigma_vref, sigma_offset, sigma_ratio, sigma_unseen;
   integer draws, seed, noise_seed;
@@ -132,6 +132,7 @@ module atimon_model_run;
       if ($value$plusargs($sformatf("bit_negative%0d=%%f", bit_index), weight)) dut.core.bit_negative[bit_index] = weight;
     end
     dut.core.vref_noise = vref_noise;
+    if ($value$plusargs("comparator_noise=%f", comparator_noise)) dut.core.comparator_noise = comparator_noise;
     dut.core.lsb_positive = lsb_positive;
     dut.core.lsb_negative = lsb_negative;
     dut.core.half_down = half_down;

@@ -1,18 +1,18 @@
 atimon offset: search on the real reference, then the comparator threshold in both connections near the trip
 
 * SEGMENTS (us)
-* 0 wake at 2.2 and search, READY at 27.0
-* 1 final code in the calibration connection at the wake supply, from 27.2
-* 2 supply moves to v_trip over 2 us, from 32.2
-* 3 search of X in the calibration connection, from 36.2
-* 4 normal connection from the clock fall at 49, X at the lowest code
-* 5 search of X in the normal connection, from 55.2
-* 6 clock stopped with PH_RST closed, so VREF settles, from 68.25
+* 0 wake at 2.2 and search, READY at 31.0
+* 1 final code in the calibration connection at the wake supply, from 31.2
+* 2 supply moves to v_trip over 2 us, from 36.2
+* 3 search of X in the calibration connection, from 40.2
+* 4 normal connection from the clock fall at 53, X at the lowest code
+* 5 search of X in the normal connection, from 59.2
+* 6 clock stopped with PH_RST closed, so VREF settles, from 72.25
 * PD is low from the start, so the operating point holds the reference
 * settled with X and INN on VREF, and the bench's logic waits 12 cycles
 * instead of 72 (the monitor judges the start-up).
-.param t_wake=2.2u t_tight=15u t_rest=27.2u t_move=32.2u t_cal=36.2u t_normal=49u t_search=55.2u
-.param t_pause=68.25u t_end=88.25u t_firing=10u
+.param t_wake=2.2u t_tight=15u t_rest=31.2u t_move=36.2u t_cal=40.2u t_normal=53u t_search=59.2u
+.param t_pause=72.25u t_end=92.25u t_firing=10u
 .param v_trip=1.62
 
 Vsupply vdd 0 PWL(0 {vdd} {t_move} {vdd} {t_move + 2u} {v_trip})

@@ -3,7 +3,7 @@ atimon power: supply current in normal mode and in power-down with the clock run
 .include cells/atimon.spice
 .include build/atimon_cal_gates.spice
 
-.param t_wake=2.2u t_pd=108u t_end=128u t_firing=70u
+.param t_wake=2.2u t_pd=112u t_end=132u t_firing=70u
 
 Vsupply vdd 0 {vdd}
 
@@ -41,11 +41,11 @@ let t_start = t_ready + 1u
 * Twenty cycles read 0.47% below a hundred (runs/power) and save half the run.
 let n_normal = 20
 let t_stop = t_ready + (n_normal + 1)*1u
-meas tran i_down avg i(vsupply) from=118u to=128u
+meas tran i_down avg i(vsupply) from=122u to=132u
 let ipd_na = -i_down * 1e9
 echo "ipd_na = $&ipd_na"
 
-if t_stop > 108u
+if t_stop > 112u
   echo "power: READY at $&t_ready s leaves fewer than $&n_normal normal cycles"
 else
   meas tran i_normal avg i(vsupply) from=$&t_start to=$&t_stop

@@ -17,6 +17,7 @@ module atimon_analog (
   real vdd = 1.8;              // V, present supply, set by the bench
   real vref = 0.144;           // V, settled reference
   real vref_noise = 0.0;       // V rms at INN, closed form, 0 for the comparison
+  real comparator_noise = 0.0; // V rms at the input per firing, estimated from .noise, 0 for the comparison
   real ratio = 0.0889;         // C_A / C_X
   real lsb_positive = 1.6e-3;  // V at X per V of VDD, one code step of the positive array
   real lsb_negative = 1.6e-3;  // the same for the negative array
@@ -66,7 +67,8 @@ module atimon_analog (
       inn = sample;
       if (cal) x = sample + shift_at(trim, half, vdd);
       else x = ratio * vdd + shift_at(trim, half, vdd);
-      dec <= (x - inn) < offset_at(vdd);
+      dec <= (x - inn) + (comparator_noise > 0.0 ? comparator_noise * $dist_normal(seed, 0, 1000000) / 1.0e6 : 0.0)
+             < offset_at(vdd);
     end
   end
 

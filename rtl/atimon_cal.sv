@@ -46,6 +46,18 @@ module atimon_cal #(
   logic [CountBits-1:0] count;
   logic [2:0] bit_index;
   logic sign;
+  logic [1:0] firing;
+  logic [1:0] votes;
+  logic keep;
+
+  // MAJORITY OF THREE
+  // Bits 1 and 0 are each decided by three firings, because comparator noise
+  // of about 0.2 mV rms would flip a single last decision in roughly one wake
+  // in ten. votes counts the earlier firings that kept the bit.
+  always_comb begin
+    if (bit_index > 3'd1) keep = dec == sign;
+    else keep = votes == 2'd2 || (votes == 2'd1 && dec == sign);
+  end
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -53,6 +65,8 @@ module atimon_cal #(
       count <= '0;
       bit_index <= 3'd4;
       sign <= 1'b0;
+      firing <= 2'd0;
+      votes <= 2'd0;
       trim <= 6'd0;
       half <= 1'b0;
       cal <= 1'b1;
@@ -78,14 +92,21 @@ module atimon_cal #(
         end
 
         MAG: begin
-          if (dec != sign) trim[bit_index] <= 1'b0;
-          if (bit_index == 3'd0) begin
-            half <= 1'b0;
-            cal <= 1'b0;
-            state <= FIRST;
+          if (bit_index <= 3'd1 && firing != 2'd2) begin
+            firing <= firing + 1'b1;
+            if (dec == sign) votes <= votes + 1'b1;
           end else begin
-            trim[bit_index-1] <= 1'b1;
-            bit_index <= bit_index - 1'b1;
+            firing <= 2'd0;
+            votes <= 2'd0;
+            if (!keep) trim[bit_index] <= 1'b0;
+            if (bit_index == 3'd0) begin
+              half <= 1'b0;
+              cal <= 1'b0;
+              state <= FIRST;
+            end else begin
+              trim[bit_index-1] <= 1'b1;
+              bit_index <= bit_index - 1'b1;
+            end
           end
         end
 

@@ -61,14 +61,15 @@ foreach name {fatal broken absent} words {"run failed" "compile failed" "absent_
 # RESET TEST AGAINST AN UNKNOWN DEC
 # With DEC unknown from every evaluation, TRIM[5] is unknown from the sign
 # cycle and FLAG from the first normal cycle on. Over the testbench's 25
-# releases that is 95 + 33 bit samples after the EN resets, 128 + 90 after the
-# PD resets, and 90 after the last release, 436 in all.
+# releases that is 95 samples of TRIM[5] and 21 of FLAG after the EN resets,
+# 146 and 52 after the PD resets, and 51 and 31 after the last release, 396 in
+# all.
 set reset [dict create top atimon_cal_reset_tb label {reset unknown_outputs} \
     sources {tests/logic/atimon_cal_reset_tb.sv rtl/atimon_cal.sv}]
 set figures [lindex [logic::run $work [dict create known [dict replace $reset plusargs {}] \
     unknown [dict replace $reset plusargs +dec_unknown]]] 0]
 check reset_known [expr {[dict exists $figures known] && [dict get $figures known] == 0}] "figures $figures"
-check reset_unknown [expr {[dict exists $figures unknown] && [dict get $figures unknown] == 436}] "figures $figures"
+check reset_unknown [expr {[dict exists $figures unknown] && [dict get $figures unknown] == 396}] "figures $figures"
 
 puts "logic_test: $cases cases, $failures failures"
 exit [expr {$failures > 0}]

@@ -75,8 +75,9 @@ module atimon_cal_reset_tb;
     if (!asserted) releases++;
   endtask
 
-  // Cycles from a release to the next reset, through the synchroniser, the
-  // wait, the sign and magnitude cycles, READY and normal mode.
+  // Cycles from a release to the next reset: in the synchroniser, the wait,
+  // the sign cycle, the magnitude cycles (77 to 82, the repeated firings of
+  // bits 1 and 0 among them) and normal mode.
   int stops[11] = '{2, 40, 72, 74, 75, 77, 79, 80, 81, 82, 95};
 
   initial begin

@@ -68,7 +68,7 @@ module atimon_cal_tb;
         failures++;
         $display("FAIL offset %0.3f LSB: trim %b residual %0.3f LSB", offset_lsb, trim, residual);
       end
-      if (cycles != NWait + 2 + 1 + 5 + 1) begin
+      if (cycles != NWait + 2 + 1 + 9 + 1) begin
         failures++;
         $display("FAIL offset %0.3f LSB: READY after %0d cycles", offset_lsb, cycles);
       end

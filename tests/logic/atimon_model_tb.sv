@@ -16,7 +16,7 @@ module atimon_model_tb;
   localparam real Lsb = 1.6e-3;  // per V of VDD
   localparam real Half = 0.8e-3;
   localparam real Wake = 1.8;
-  localparam int ReadyFalls = 2 + 72 + 1 + 5 + 1;  // synchroniser, wait, sign, magnitude, first decision
+  localparam int ReadyFalls = 2 + 72 + 1 + 9 + 1;  // synchroniser, wait, sign, magnitude, first decision
 
   int failures = 0;
 
@@ -47,6 +47,19 @@ module atimon_model_tb;
     return code[5] ? int'(code[4:0]) : -int'(code[4:0]);
   endfunction
 
+  // FLIPPED DECISIONS
+  // Firings of the search are counted from the sign cycle (1): bits 4, 3 and 2
+  // take one firing each (2 to 4), bits 1 and 0 three each (5 to 7, 8 to 10).
+  // A firing listed in flip has its decision inverted, as noise would.
+  int firing;
+  bit flip[1:10];
+
+  always @(posedge gclk)
+    if (run && cal) begin
+      firing++;
+      if (firing <= 10 && flip[firing]) #1 dut.core.dec = ~dut.core.dec;
+    end
+
   // WAKE
   // EN rises 200 ns after a clock fall, as in the monitor deck, and the
   // clock's falls are counted until READY.
@@ -62,6 +75,7 @@ module atimon_model_tb;
     #200 en = 1'b1;
     pd = 1'b0;
     falls = 0;
+    firing = 0;
     while (!ready && falls < 200) begin
       @(negedge clk);
       #1 falls++;
@@ -110,6 +124,31 @@ module atimon_model_tb;
     expect_wake(span + 0.2e-3, "just outside the positive span");
     expect_wake(-span + 0.2e-3, "just inside the negative span");
     expect_wake(-span - 0.2e-3, "just outside the negative span");
+
+    // MAJORITY OF THREE ON BITS 1 AND 0
+    // One flipped firing of the last two bits leaves the code alone, two of
+    // bit 0's three move it by one step, and a flip of bit 2's single firing
+    // moves it too.
+    foreach (flip[i]) flip[i] = 1'b0;
+    for (int index = 5; index <= 10; index++) begin
+      flip[index] = 1'b1;
+      expect_wake(7.0e-3, $sformatf("offset +7 mV, firing %0d flipped", index));
+      expect_wake(-7.0e-3, $sformatf("offset -7 mV, firing %0d flipped", index));
+      flip[index] = 1'b0;
+    end
+    flip[8] = 1'b1;
+    flip[9] = 1'b1;
+    wake(7.0e-3, Wake);
+    check(signed_code(trim) - expected_code(7.0e-3) == 1 || signed_code(trim) - expected_code(7.0e-3) == -1,
+          $sformatf("offset +7 mV, firings 8 and 9 flipped: code %0d, expected %0d plus or minus 1",
+                    signed_code(trim), expected_code(7.0e-3)));
+    flip[8] = 1'b0;
+    flip[9] = 1'b0;
+    flip[4] = 1'b1;
+    wake(7.0e-3, Wake);
+    check(signed_code(trim) != expected_code(7.0e-3),
+          $sformatf("offset +7 mV, firing 4 flipped: code %0d, the unflipped code", signed_code(trim)));
+    flip[4] = 1'b0;
 
     // SATURATION AT THE END CODES
     wake(0.2, Wake);
