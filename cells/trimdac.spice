@@ -74,14 +74,14 @@ XMNN2c minus2_2 TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0
 
 XMPN3a minus3 PH_STEP VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 XMPN3b minus3 TRIM5B VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
-XMPN3c minus3 TRIM3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+XMPN3c minus3 TRIM3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; holds 16 units while BN steps
 XMNN3a minus3 PH_STEP minus3_1 VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; 16 units through a stack of three
 XMNN3b minus3_1 TRIM5B minus3_2 VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; 16 units through a stack of three
 XMNN3c minus3_2 TRIM3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; 16 units through a stack of three
 
 XMPN4a minus4 PH_STEP VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 XMPN4b minus4 TRIM5B VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
-XMPN4c minus4 TRIM4 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+XMPN4c minus4 TRIM4 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; holds 32 units while BN steps
 XMNN4a minus4 PH_STEP minus4_1 VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; 32 units through a stack of three
 XMNN4b minus4_1 TRIM5B minus4_2 VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; 32 units through a stack of three
 XMNN4c minus4_2 TRIM4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; 32 units through a stack of three
@@ -176,7 +176,7 @@ XCBPH BP halfplus sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 
 * BP LOAD
 * Grounded units set the LSB to 2.0 mV at 1.4 V. One unit more or less moves
-* it by about 1.2%, and one unit of C_X by about 1.0% the other way.
+* it by about 1%, and one unit of C_X by about 0.5% the other way.
 XCBPG0 BP VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCBPG1 BP VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCBPG2 BP VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
@@ -184,15 +184,26 @@ XCBPG3 BP VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCBPG4 BP VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCBPG5 BP VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCBPG6 BP VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCBPG7 BP VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCBPG8 BP VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCBPG9 BP VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCBPG10 BP VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 
 * BP TO X
-* Five units. With six, the LSB needed about 17 more load units a side to come
-* down to 2.0 mV, more than the grid holds.
+* Twelve units, against a C_X of about 1.9 pF. Eleven gave an LSB near
+* 1.9 mV with six load units, and fewer load units would leave none to trim.
 XCSBP0 X BP sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCSBP1 X BP sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCSBP2 X BP sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCSBP3 X BP sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCSBP4 X BP sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCSBP5 X BP sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCSBP6 X BP sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCSBP7 X BP sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCSBP8 X BP sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCSBP9 X BP sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCSBP10 X BP sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCSBP11 X BP sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 
 * NEGATIVE ARRAY ON BN
 XCBN0_0 BN minus0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
@@ -270,6 +281,10 @@ XCBNG4 BN VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCBNG5 BN VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCBNG6 BN VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCBNG7 BN VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCBNG8 BN VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCBNG9 BN VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCBNG10 BN VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCBNG11 BN VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 
 * BN TO X
 XCSBN0 X BN sky130_fd_pr__cap_mim_m3_1 W=2 L=2
@@ -277,5 +292,12 @@ XCSBN1 X BN sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCSBN2 X BN sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCSBN3 X BN sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCSBN4 X BN sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCSBN5 X BN sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCSBN6 X BN sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCSBN7 X BN sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCSBN8 X BN sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCSBN9 X BN sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCSBN10 X BN sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCSBN11 X BN sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 
 .ends trimdac

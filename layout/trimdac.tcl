@@ -54,25 +54,25 @@ proc device {type width} {
 load trimdac -silent
 
 # ARRAY PLAN
-# Active grid of 15 rows by 12 columns inside a ring of dummy units. Columns
+# Active grid of 16 rows by 12 columns inside a ring of dummy units. Columns
 # run P N N P P N N P ..., so each array is symmetric about the centre, and
-# N column c carries the plan of P column c^1 beside it. The five series units
-# of P sit in rows 6 to 8 of columns 4 and 7, with a load unit in the sixth
-# place. X leaves that block to the left between rows 6 and 7. No bit unit
-# stands next to the block or along that route, because a femtofarad on X
-# moves X about fourteen times more than one on BP. Those quiet places hold
-# the load and spare units (bottom plates on VSS). The half unit stands at the
-# right edge, where the missing N strap leaves a unit 0.07 fF light, which
-# offsets the route of a one-unit plate. The bit units are taken in
-# point-symmetric pairs nearest the centre first: bit 0, bit 1, bit 2, bit 3,
-# bit 4, and spare pairs at the corners.
-set rows 15
+# N column c carries the plan of P column c^1 beside it. The twelve series
+# units of P fill rows 5 to 10 of columns 4 and 7, and X leaves that block to
+# the left between rows 7 and 8. No bit unit stands next to the block or
+# along that route, because a femtofarad on X moves X about eight times more
+# than one on BP. Those quiet places hold the load and spare units (bottom
+# plates on VSS), loads nearest the block. The half unit stands at the right
+# edge, where the missing N strap leaves a unit 0.07 fF light, which offsets
+# the route of a one-unit plate. The bit units fill the other places in
+# point-symmetric pairs, nearest the centre first: bit 0, bit 1, bit 2,
+# bit 3, bit 4.
+set rows 16
 set cols 12
 set pitchx 5.4 ;# room in the column gap for the series strips
 set pitchy 4.4
 set array_x 4.0
 set array_y 33.6
-set loads 7 ;# P load units, the LSB setting; BN takes one more
+set loads 11 ;# P load units, the LSB setting; BN takes one more
 
 proc origin {col row} {
     global array_x array_y pitchx pitchy
@@ -80,8 +80,11 @@ proc origin {col row} {
 }
 proc side {col} { return [expr {($col % 4 == 0 || $col % 4 == 3) ? "P" : "N"}] }
 
-foreach {row col} {6 4 7 4 8 4 6 7 7 7} { set plan($row,$col) series }
-set quiet {8 7 7 3 7 8 6 3 8 8 7 0 7 11 6 0 8 11 8 3 6 8 5 4 9 7 9 4 5 7 12 0}
+foreach col {4 7} {
+    for {set row 5} {$row <= 10} {incr row} { set plan($row,$col) series }
+}
+set quiet {7 3 8 8 8 3 7 8 6 3 9 8 9 3 6 8 5 3 10 8 10 3 5 8
+           4 4 11 7 11 4 4 7 7 0 8 11 8 0 7 11 13 0}
 set plan(2,11) half
 set index 0
 foreach {row col} $quiet {
@@ -96,13 +99,13 @@ for {set row 0} {$row < $rows} {incr row} {
         if {[info exists seen($row,$col)]} continue
         set mirror "[expr {$rows - 1 - $row}],[expr {$cols - 1 - $col}]"
         set seen($mirror) 1
-        set distance [expr {hypot(($col - 5.5) * $pitchx, ($row - 7) * $pitchy)}]
+        set distance [expr {hypot(($col - ($cols - 1) / 2.0) * $pitchx, ($row - ($rows - 1) / 2.0) * $pitchy)}]
         lappend pairs [list $distance $row $col $mirror]
     }
 }
 set pairs [lsort -real -index 0 [lsort -integer -index 1 [lsort -integer -index 2 $pairs]]]
 set order {}
-foreach {group count} {bit0 1 bit1 2 bit2 4 bit3 8 bit4 16 spare 3} {
+foreach {group count} {bit0 1 bit1 2 bit2 4 bit3 8 bit4 16} {
     for {set index 0} {$index < $count} {incr index} { lappend order $group }
 }
 if {[llength $order] != [llength $pairs]} { error "plan: [llength $pairs] pairs for [llength $order] groups" }
@@ -117,8 +120,8 @@ for {set row 0} {$row < $rows} {incr row} {
     }
 }
 
-# BN carries two more load units than BP, because the BP buses and the BP
-# route round the ring put about 20 fF more on BP.
+# BN carries one load unit more than BP, because the BP buses and the BP
+# route round the ring put more wiring on BP.
 set index 0
 foreach {row col} $quiet {
     set col [expr {$col ^ 1}]
@@ -234,7 +237,7 @@ for {set col 0} {$col < $cols} {incr col} {
             set bridge_top [expr {max($y + $direction * 1.5 + 0.2, [lindex [origin $col [lindex $series 0]] 1] + 1.7)}]
             continue
         }
-        set direction [expr {$row < 7 ? -1 : 1}]
+        set direction [expr {$row < $rows / 2 ? -1 : 1}]
         set near [expr {$y + $direction * 1.15}]
         set far [expr {$y + $direction * 1.8}]
         set track [expr {$x - 1.44 + 0.48 * [lsearch -exact $tracks $net]}]
@@ -295,7 +298,7 @@ for {set col 0} {$col < $cols} {incr col} {
     for {set row 0} {$row < $rows} {incr row} {
         if {[lindex [nets $row $col] 0] ni {BP BN}} continue
         set y [lindex [origin $col $row] 1]
-        set direction [expr {$row < 7 ? -1 : 1}]
+        set direction [expr {$row < $rows / 2 ? -1 : 1}]
         set near [expr {$y + $direction * 0.7}]
         set far [expr {$y + $direction * 2.2}]
         rect metal4 [expr {$x - 0.6}] [expr {min($near, $far)}] [expr {$x + 0.6}] [expr {max($near, $far)}]
@@ -326,8 +329,8 @@ foreach {net x direction} [list BP $bp_x 1 BN $bn_x -1] {
 }
 
 # X
-# Series units joined in metal4 and taken out to the left between rows 6 and 7.
-set x_route_y [expr {[lindex [origin 0 6] 1] + $pitchy / 2.0}]
+# Series units joined in metal4 and taken out to the left between rows 7 and 8.
+set x_route_y [expr {[lindex [origin 0 7] 1] + $pitchy / 2.0}]
 foreach col {4 5 6 7} {
     set ends {}
     for {set row 0} {$row < $rows} {incr row} {
@@ -410,11 +413,11 @@ proc link {from to} {
 
 # NAND3 with PH_STEP at the output, mid at the middle and low at VSS. Its
 # columns are low, mid, PH_STEP from left to right.
-proc nand3 {name x low mid nwidth {net ""}} {
+proc nand3 {name x low mid nwidth {net ""} {lowwidth 0.42}} {
     global driver_pitch nmos_y
     set columns [list $x [expr {$x + $driver_pitch}] [expr {$x + 2 * $driver_pitch}]]
     foreach column $columns gate [list $low $mid PH_STEP] suffix {c b a} {
-        pmos XMP$name$suffix $column 0.42
+        pmos XMP$name$suffix $column [expr {$suffix eq "c" ? $lowwidth : 0.42}]
         nmos XMN$name$suffix $column $nwidth [expr {$suffix eq "c" ? "VSS" : ""}]
         input $column $gate
     }
@@ -481,7 +484,8 @@ for {set bit 0} {$bit < 5} {incr bit} {
 }
 for {set bit 0} {$bit < 5} {incr bit} {
     set x [claim 3 {2}]
-    nand3 N$bit $x TRIM$bit TRIM5B [expr {$bit >= 3 ? 0.84 : 0.42}] minus$bit
+    set width [expr {$bit >= 3 ? 0.84 : 0.42}]
+    nand3 N$bit $x TRIM$bit TRIM5B $width minus$bit $width
 }
 set x [claim 3 {2}]
 nand3 HN $x TRIM5 HALF 0.42 halfminus
