@@ -191,7 +191,7 @@ XCBPG10 BP VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 
 * BP TO X
 * Twelve units against a C_X of about 1.9 pF. Ten reached only 1.88 mV with no
-* load unit at all, and eleven 1.89 mV with six.
+* load unit on BP, and eleven 1.89 mV with six.
 XCSBP0 X BP sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCSBP1 X BP sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCSBP2 X BP sky130_fd_pr__cap_mim_m3_1 W=2 L=2
