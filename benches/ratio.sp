@@ -30,10 +30,11 @@ XCMP VDD VSS X INN VSS OUTP OUTN strongarm
 IQ 0 X pwl(0 0 2.7u 0 2.701u 1u 2.721u 1u 2.722u 0)
 
 * UNIT COUNTS
-* These must follow the cells. The bridges count as six series units on each
-* side in series with the 68 units on BP or BN.
+* These must follow the cells. Each bridge counts as its twelve series units
+* in series with the units on BP (62 of the array, the half plate and 18 load
+* units) or on BN (one load unit more).
 .csparam units_ca = 17
-.csparam units_mim = {17 + 158 + 2 * 6 * 68 / (6 + 68)}
+.csparam units_mim = {17 + 145 + 12 * 81 / (12 + 81) + 12 * 82 / (12 + 82)}
 * The kit's 2 um unit with nominal capacitors: 2 fF/um2 with 0.15 um added to each side.
 .csparam unit_nominal = {2e-15 * 2.15 * 2.15}
 

@@ -219,22 +219,9 @@ XCB141 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCB142 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCB143 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 
-* C_B FINE, 14 UNITS
+* C_B FINE, 1 UNIT
 * One unit moves k by about 0.5 %, or the trip point by about 9 mV.
 XCF0 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-XCF1 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-XCF2 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-XCF3 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-XCF4 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-XCF5 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-XCF6 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-XCF7 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-XCF8 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-XCF9 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-XCF10 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-XCF11 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-XCF12 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-XCF13 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 
 * WIRE LOADS
 * The estimate on X grows with the side of the array, which doubled in units.

@@ -188,6 +188,13 @@ XCBPG7 BP VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCBPG8 BP VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCBPG9 BP VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCBPG10 BP VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCBPG11 BP VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCBPG12 BP VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCBPG13 BP VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCBPG14 BP VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCBPG15 BP VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCBPG16 BP VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCBPG17 BP VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 
 * BP TO X
 * Twelve units against a C_X of about 1.9 pF. Ten reached only 1.88 mV with no
@@ -285,6 +292,13 @@ XCBNG8 BN VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCBNG9 BN VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCBNG10 BN VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCBNG11 BN VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCBNG12 BN VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCBNG13 BN VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCBNG14 BN VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCBNG15 BN VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCBNG16 BN VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCBNG17 BN VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCBNG18 BN VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 
 * BN TO X
 XCSBN0 X BN sky130_fd_pr__cap_mim_m3_1 W=2 L=2

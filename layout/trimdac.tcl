@@ -72,7 +72,7 @@ set pitchx 5.4 ;# room in the column gap for the series strips
 set pitchy 4.4
 set array_x 4.0
 set array_y 33.6
-set loads 11 ;# P load units, the LSB setting; BN takes one more
+set loads 18 ;# P load units, the LSB setting; BN takes one more
 
 proc origin {col row} {
     global array_x array_y pitchx pitchy
