@@ -197,8 +197,8 @@ XCBPG16 BP VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCBPG17 BP VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 
 * BP TO X
-* Twelve units against a C_X of about 1.9 pF. Ten reached only 1.88 mV with no
-* load unit on BP, and eleven 1.89 mV with six.
+* Twelve units against a C_X of about 1.8 pF, and the load units above trim
+* the LSB down to 2.0 mV.
 XCSBP0 X BP sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCSBP1 X BP sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCSBP2 X BP sky130_fd_pr__cap_mim_m3_1 W=2 L=2
