@@ -201,3 +201,50 @@ The first normal decisions see VREF still recovering from calibration
 The offset bench's ramps took two thirds of each offset run
   Each ramp of X took 48 cycles at reltol=1e-4, 178 s of a 232 s run at tt with nothing else on the machine. A successive-approximation search of X by a bench searcher in the same Icarus simulation as the logic now finds each threshold in 13 firings, and the run took 128 s. At tt seeds 1 and 2 the raw offset moved by −0.068 mV and +0.044 mV against the ramp, within the two reads' 0.1 mV steps, and over the thirty samples of CI the worst residuals moved by at most 0.05 mV. The search first tries both ends of its span and ends by trying the step above its result and the result again, so a decision that misled it shows as a high decision above a low one, which the offset script fails on.
   Run: offset at tt with rusage at each segment (scratch copies of the deck, unloaded), signoff sim of the new deck at tt on two samples, and the CI runs of commits f52b250 and 144fe05 (comparator, latch and DAC extracted, the other blocks schematic).
+
+Holding the calibration from wake to trip
+-----------------------------------------
+
+The capacitor corner moved the trip by −17 mV and +22 mV
+  X carried 55.9 fF that is not MIM, 6% of C_X, so the kit's MIM corner moved k and the trip. An AC breakdown at tt with the comparator in reset put 17.6 fF on the comparator's gates, 5.5 fF on its INP wiring, 10 fF on the wire estimate, 1.5 fF on the reset switches and 21 fF on the trim DAC's wiring to X. The move goes as VREF times that capacitance over C_A, so C_A grew from 9 to 17 units and C_B was set for the same k, and the shift read −9.6 mV and +12.5 mV with the DAC of that time.
+  Run: the ratio bench at tt, tt_cap_high and tt_cap_low (signoff sim of signoff/crossings.toml), and AC decks of the divider's load (scratch), comparator and DAC extracted.
+
+The first C_B left the tt trip 8.5 mV low
+  With 157 units of C_B the monitor at tt read 1.6115 V. One more unit gave 1.6205 V.
+  Run: monitor at tt (signoff sim), comparator and DAC extracted.
+
+The larger wait load took the reference past its wait
+  C_X of 1.78 pF and C_H of 1.74 pF took refstart at fs, 1.4 V and 0 °C from 47.5 µs to 68 µs, more than the 48 µs that N_WAIT = 72 allows at 1.5 times. The native M3 carried 18 nA there. The M3 stack is now W = 42 (28.8 nA), which settles in 43.5 µs, and M1 grew from W = 200 to 206 to hold VREF at tt, because VREF rises with the current by a slope that depends on the process. VREF then spans 140.8 mV to 144.7 mV over ss, tt and ff at 0 °C to 85 °C, against 141.4 mV to 143.8 mV before, and the reference draws 481 nA at tt instead of 306 nA.
+  Run: refstart at every corner and crossing, refnoise, ``make refsweep`` and the monitor at fs_1v4_cold_rchigh (signoff sim, schematic reference).
+
+The two trim benches disagreed by 4.7 mV of span
+  The macro's trim bench read 75.4 mV and the DAC's own bench 70.7 mV for the same extracted DAC. The DAC's own bench loaded X with a 12/1 PMOS in full inversion, while the macro's comparator sits in reset with its pair near threshold, so X saw much less gate capacitance there. Swapping that one load in a copy of the macro deck read 71.3 mV. Both configurations now run one deck, which loads the DAC with the macro's own reference, phases, divider and comparator.
+  Run: trim at tt in both configurations and in a scratch copy, DAC and comparator extracted.
+
+Bit 0 stepped 11% to 16% heavy
+  Each bit's bottom-plate route carried a fixed coupling to the bridges, which weighs most on the smallest bits: 4.7 fF from tracks beside the bridge track, 0.6 fF to 0.9 fF from each track under the series plates, 0.07 fF to 0.16 fF per bus from the bridge reset's risers, and up to 0.11 fF to X from units next to the X route, which counts about fourteen times. The layout now keeps only load and spare units beside the series block and along the X route, runs each series column's bridge track between two VSS tracks and shields the block from below with metal2. The largest step is within 1.8% of the mean and the half plates within 1%.
+  Run: trim at every corner and crossing on the extracted DAC (signoff sim), and a static estimate from the extracted netlist.
+
+Metal3 shields were refused by DRC
+  Unrelated metal3 must stay 1.34 µm from any MIM plate, which leaves no room between units. The shield is in metal2 and metal1.
+  Run: signoff's drc of the trim DAC.
+
+The half step on BN read 5% low at tt and 85 °C
+  X was read 0.45 µs after the step, long enough for the reset switch's leakage to show. The trim bench now reads X where PH_CMP fires, as the comparator does.
+  Run: trim at tt, 85 °C, extracted DAC.
+
+One extra MIM load on BN balanced the arrays at one capacitor corner only
+  The ratio of the two spans ran from 1.0025 at ss_cold to 1.0079 at ff_hot with two extra units on BN. With one, it holds within 0.5%.
+  Run: trim at tt, ss_cold and ff_hot, extracted DAC.
+
+The negative array's idle plate was dragged at slow NMOS
+  At sf_1v4_cold and ss_1v4_cold_rclow the largest step was 4.9% and 3.3% over the mean. When the bit 3 plates fall, BN drops 0.23 V and drags the idle bit 4 plate 0.29 V below VDD through its 32 units, and a 0.42 µm PMOS pulls it back, still 8 mV short when PH_CMP rose. The PMOS of the negative array's bits 3 and 4 is now 0.84 µm, and the step is within 1.4%.
+  Run: trim at the crossings (signoff sim of signoff/crossings.toml), extracted DAC.
+
+The series units brought back the capacitor corner's shift
+  With C_X at 1.78 pF the DAC needs twelve series units a side for an LSB of 2.0 mV, and each brings about 1 fF of extracted coupling between X and its bridge that does not follow the MIM corner. With C_B re-centred to 145 units, the share that is not MIM is 4.4% and the shift reads −12.7 mV at cap high and +16.4 mV at cap low, over the 12 mV that the project holds. This is not mended (signoff/pending).
+  Run: the ratio bench at tt, tt_cap_high and tt_cap_low (signoff sim), DAC extracted.
+
+Device bypass made the logic run early
+  ``.option bypass=1`` in the loop decks' solver settings cut a 90 µs slice of the monitor deck from 39 s to 33 s, but the offset bench at tt then failed, because its first firing came before the deck tightens its reltol. It was removed. The slice's own figure is weak: its co-simulation did not start, so the logic never ran in it.
+  Run: a scratch slice of the monitor deck at tt, and offset at tt on two samples (signoff sim).
