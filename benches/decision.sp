@@ -26,7 +26,9 @@ CX INP 0 1p
 CH INN 0 1p
 
 * DEVICE UNDER TEST
-XCMP VDD 0 INP INN CLKC OUTP OUTN strongarm
+VPD PD 0 0
+XBIAS VDD 0 PD PB cmpbias
+XCMP VDD 0 INP INN CLKC PB OUTP OUTN strongarm
 XLAT VDD 0 OUTP OUTN Q QB srlatch
 
 * LOAD OF Q
@@ -39,9 +41,19 @@ XLXOR Q 0 0 0 VDD VDD LXOR sky130_fd_sc_hd__xor2_1
 XLNAND Q VDD 0 0 VDD VDD LNAND sky130_fd_sc_hd__nand2_1
 CWDEC Q 0 10f
 
+* TAIL REPLICA
+* A second bias drives a copy of the tail held in saturation, which gives the
+* tail's vdsat at this corner without loading PB.
+XBIASR VDD 0 PD PBR cmpbias
+XMTR DTR PBR VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+VDTR DTR 0 0.7
+
 .control
 set num_threads=1
 option reltol=1e-4
+op
+setplot const
+let vdsat = @m.xmtr.msky130_fd_pr__pfet_01v8[vdsat]
 tran 10p 600n
 
 * CROSSINGS
@@ -67,6 +79,21 @@ if dnmin < dpmin
   let dpdn_min_v = dnmin
 end
 
+* TAIL MARGIN
+* The pair integrates until the first of OUTP and OUTN reaches a tenth of VDD.
+* TAIL rises throughout, so the tail's Vsd is smallest there.
+let tenth = vsup/10
+let tend = fail
+meas tran tendp when v(outp)=$&tenth rise=1 from=$&tclk2 > /dev/null
+meas tran tendn when v(outn)=$&tenth rise=1 from=$&tclk2 > /dev/null
+let tend = tendp
+if tendn < tendp
+  let tend = tendn
+end
+meas tran vsrc find v(xcmp.src) at=$&tend > /dev/null
+meas tran vtail find v(xcmp.tail) at=$&tend > /dev/null
+let tail_margin_v = vsrc - vtail - vdsat
+
 * DECISIONS
 meas tran q1 find v(q) at=240n > /dev/null
 meas tran q2 find v(q) at=440n > /dev/null
@@ -87,6 +114,8 @@ echo "tdec_rise_ns = $&tdec_rise_ns"
 echo "tdec_fall_ns = $&tdec_fall_ns"
 echo "tdec_ns = $&tdec_ns"
 echo "dpdn_min_v = $&dpdn_min_v"
+echo "tail_vdsat_v = $&vdsat"
+echo "tail_margin_v = $&tail_margin_v"
 .endc
 
 .end

@@ -85,7 +85,7 @@ Xbuf_run a_run 0 0 vdd vdd run sky130_fd_sc_hd__buf_2
 Xbuf_ready a_ready 0 0 vdd vdd ready sky130_fd_sc_hd__buf_2
 Xbuf_flag a_flag 0 0 vdd vdd flag sky130_fd_sc_hd__buf_2
 
-.save v(timer) v(vdd) v(segment) v(clk) v(en) v(ready) v(flag) v(run) v(vref) v(xtop.ph_cmp) v(cal)
+.save v(timer) v(vdd) v(segment) v(clk) v(en) v(ready) v(flag) v(run) v(vref) v(xtop.ph_cmp) v(cal) v(xtop.pb)
 * SOLVER
 .include benches/loop_solver.spice
 .tran 100n {t_end}
@@ -94,7 +94,7 @@ Xbuf_flag a_flag 0 0 vdd vdd flag sky130_fd_sc_hd__buf_2
 set num_threads=1
 stop when v(timer) > 1
 run
-wrdata monitor.csv v(vdd) v(segment) v(clk) v(en) v(ready) v(flag) v(run) v(vref) v(xtop.ph_cmp) v(cal)
+wrdata monitor.csv v(vdd) v(segment) v(clk) v(en) v(ready) v(flag) v(run) v(vref) v(xtop.ph_cmp) v(cal) v(xtop.pb)
 .endc
 
 .end

@@ -39,7 +39,8 @@ Xref vdd 0 pd vref ref3t
 Xphase vdd 0 gclk run ph_rst ph_rstb ph_step ph_stepb ph_cmp ph_cmpb phasegen
 Xdiv vdd 0 vref x inn cal ph_rst ph_rstb ph_step ph_stepb scdiv
 Xtrim vdd 0 x trim5 trim4 trim3 trim2 trim1 trim0 half ph_rst ph_rstb ph_step ph_stepb trimdac
-Xcmp vdd 0 x inn ph_cmp outp outn strongarm
+Xbias vdd 0 pd pb cmpbias
+Xcmp vdd 0 x inn ph_cmp pb outp outn strongarm
 Xlatch vdd 0 outp outn dec decb srlatch
 Cw_gclk gclk 0 10f
 Cw_cmp ph_cmp 0 5f

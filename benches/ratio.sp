@@ -22,7 +22,8 @@ XDAC VDD VSS X TRIM TRIM TRIM TRIM TRIM TRIM TRIM PH_RST PH_RSTB PH_STEP PH_STEP
 
 * COMPARATOR LOAD
 * The comparator stays in reset, so X carries no kick.
-XCMP VDD VSS X INN VSS OUTP OUTN strongarm
+XBIAS VDD VSS PD PB cmpbias
+XCMP VDD VSS X INN VSS PB OUTP OUTN strongarm
 
 .control
 set num_threads=1

@@ -23,7 +23,8 @@ vclkc clkc 0 0
 * In the wait X is reset to VREF and INN follows it, so C_X, the trim bridges and C_H all charge from the reference.
 xdiv vdd 0 vref x inn cal rst rstb step stepb scdiv
 xdac vdd 0 x trim trim trim trim trim trim trim rst rstb step stepb trimdac
-xcmp vdd 0 x inn clkc outp outn strongarm
+xbias vdd 0 pd pb cmpbias
+xcmp vdd 0 x inn clkc pb outp outn strongarm
 
 .control
 set num_threads=1

@@ -33,7 +33,8 @@ XDAC VDD VSS X TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF PH_RST PH_RSTB PH_STEP P
 
 * COMPARATOR LOAD
 * The comparator stays in reset, as it is while the shift forms on X.
-XCMP VDD VSS X INN VSS OUTP OUTN strongarm
+XBIAS VDD VSS PD PB cmpbias
+XCMP VDD VSS X INN VSS PB OUTP OUTN strongarm
 CCLK PH_CMP VSS 20f ; comparator clock input, estimated
 
 .control

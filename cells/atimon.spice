@@ -10,7 +10,8 @@ Xref VDD VSS PD VREF ref3t
 Xphase VDD VSS GCLK RUN PH_RST PH_RSTB PH_STEP PH_STEPB PH_CMP PH_CMPB phasegen
 Xdiv VDD VSS VREF X INN CAL PH_RST PH_RSTB PH_STEP PH_STEPB scdiv
 Xtrim VDD VSS X TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF PH_RST PH_RSTB PH_STEP PH_STEPB trimdac
-Xcmp VDD VSS X INN PH_CMP OUTP OUTN strongarm
+Xbias VDD VSS PD PB cmpbias
+Xcmp VDD VSS X INN PH_CMP PB OUTP OUTN strongarm
 Xlatch VDD VSS OUTP OUTN DEC DECB srlatch
 
 * WIRE ESTIMATES

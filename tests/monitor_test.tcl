@@ -25,6 +25,12 @@ expect fast_reference $figures startup_us 69.9 70.1
 expect fast_reference $figures vref_settle_us 40.0 41.0
 set figures [run_case late_dip {-startup 70.0 -settle 20.0 -late_dip 85.0}]
 expect late_dip $figures startup_us 86.0 87.0
+set figures [run_case slow_bias {-startup 70.0 -settle 20.0 -pb_settle 85.0}]
+expect slow_bias $figures startup_us 85.0 86.0
+expect slow_bias $figures pb_settle_us 85.0 86.0
+set figures [run_case fast_bias {-startup 70.0 -settle 20.0 -pb_settle 30.0}]
+expect fast_bias $figures startup_us 69.9 70.1
+expect fast_bias $figures pb_settle_us 30.0 31.0
 set figures [run_case still_moving {-settle 95.0}]
 expect still_moving $figures status 1 1
 

@@ -1,11 +1,12 @@
 #!/usr/bin/env tclsh
 # tclsh tools/monitor.tcl [monitor.csv]
 # Figures of the monitor bench from its wrdata table. Columns come in
-# time/value pairs: vdd segment clk en ready flag run vref ph_cmp cal.
+# time/value pairs: vdd segment clk en ready flag run vref ph_cmp cal pb.
 
 set trip_low 1.539
 set trip_high 1.701
-set names {vdd segment clk en ready flag run vref ph_cmp cal}
+set pb_window 2e-3
+set names {vdd segment clk en ready flag run vref ph_cmp cal pb}
 
 proc fail {message} {
     puts stderr "monitor: $message"
@@ -91,8 +92,24 @@ foreach row $rises {
 }
 if {$settled_row < 0} { fail "VREF never settles after EN" }
 set vref_settle_us [expr {([value time $settled_row] - [value time $en_row]) * 1e6}]
+
+# SETTLED TAIL BIAS
+# PB is read at the same rises. A 2 mV step of PB moves the tail current by
+# about 2%, so it counts as settled within 2 mV of its value before the hold.
+set pb_row -1
+foreach row $rises {
+    if {$row <= $en_row || $row > $wake_rest} continue
+    if {abs([value pb $row] - [value pb $wake_rest]) > $pb_window} {
+        set pb_row -1
+    } elseif {$pb_row < 0} {
+        set pb_row $row
+    }
+}
+if {$pb_row < 0} { fail "PB never settles after EN" }
+set pb_settle_us [expr {([value time $pb_row] - [value time $en_row]) * 1e6}]
+
 set ready_us [expr {([value time $ready_row] - [value time $en_row]) * 1e6}]
-set startup_us [expr {max($ready_us, $vref_settle_us)}]
+set startup_us [expr {max($ready_us, $vref_settle_us, $pb_settle_us)}]
 
 set fire_worst 0.0
 set fire_count 0
@@ -135,6 +152,7 @@ incr wrong $ready_drops
 puts [format "startup_us = %.3f" $startup_us]
 puts [format "ready_us = %.3f" $ready_us]
 puts [format "vref_settle_us = %.3f" $vref_settle_us]
+puts [format "pb_settle_us = %.3f" $pb_settle_us]
 puts [format "n_wait = %d" $n_wait]
 puts [format "vref_ready_mv = %.3f" $vref_ready_mv]
 puts [format "vref_fire_mv = %.3f" $fire_worst]

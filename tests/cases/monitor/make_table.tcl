@@ -6,7 +6,7 @@
 array set option {
     -wake 1.8 -trip 1.62 -startup 70.0 -n_wait 60 -flag normal -ready yes
     -kicks {} -garble 0 -repeat 0 -backwards 0 -flag_lag 0
-    -settle 10.0 -late_dip 0
+    -settle 10.0 -late_dip 0 -pb_settle 20.0
 }
 set out_path [lindex $argv 0]
 array set option [lrange $argv 1 end]
@@ -80,9 +80,13 @@ for {set row 0} {$row <= $rows} {incr row} {
         incr kick_index
     }
 
+    # -pb_settle holds PB 10 mV above its final value for that long after the wake.
+    set pb [expr {$vdd - 1.0}]
+    if {$t >= $t_wake && $t < $t_wake + $option(-pb_settle)} { set pb [expr {$pb + 0.01}] }
+
     set values [list $vdd [segment $t] $clk [expr {$t >= $t_wake ? $vdd : 0.0}] \
         [expr {$ready ? $vdd : 0.0}] [expr {$shown_flag ? $vdd : 0.0}] \
-        [expr {$t >= $t_run ? $vdd : 0.0}] $vref $ph_cmp [expr {$t < $t_ready ? $vdd : 0.0}]]
+        [expr {$t >= $t_run ? $vdd : 0.0}] $vref $ph_cmp [expr {$t < $t_ready ? $vdd : 0.0}] $pb]
     set line {}
     foreach value $values {
         append line [format " %.6e %.6e" [expr {$t * 1e-6}] $value]
