@@ -40,6 +40,9 @@ op
 setplot const
 let wake = op1.v(vdd)
 let vos = vector(2)
+let lo = -0.1
+let hi = 0.1
+let steps = 15
 let j = 0
 while j < 2
   if j = 0
@@ -47,10 +50,8 @@ while j < 2
   else
     alterparam supply = 1.62
   end
-  let lo = -0.1
-  let hi = 0.1
   let k = 0
-  while k < 15
+  while k < steps
     let mid = (lo + hi)/2
     alterparam od = $&mid
     reset
@@ -65,7 +66,18 @@ while j < 2
     let k = k + 1
   end
   let vos[j] = 1000*(lo + hi)/2
+* The drift is small, so the second search starts 2 mV either side of the
+* first offset and takes 9 steps to the same 8 uV. An end that is never
+* moved means the offset lies outside that window.
+  let lo = vos[0]/1000 - 0.002
+  let hi = vos[0]/1000 + 0.002
+  let steps = 9
   let j = j + 1
+end
+let edge = 0.002 - 8e-6
+if abs(vos[1] - vos[0]) > 1000*edge
+  echo "cmpoffset: the offset at 1.62 V lies 2 mV or more from the offset at the corner's supply"
+  quit 1
 end
 let vos_mv = vos[0]
 let drift_mv = vos[0] - vos[1]

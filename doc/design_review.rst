@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below come from hand calculation on the plan before any block was designed (DR1 to DR10), from a reading of the fixed plan (DR11 to DR14), and from a later reading of the plan and the specification (R2-1, R2-2). None of them was simulated when it was found. The third and fourth readings (R3-P1 to R3-P5, R4-1 to R4-5) were also done by hand, on the plan and the first circuit. The cases R3-1 to R3-12 come from a reading of the first circuit's netlists and waveforms at tt and ss_cold and from each block's shortest bench at seven crossings, so they were simulated. Each row names the circuit, logic or bench that answers it in this tree.
+The findings below come from hand calculation on the plan before any block was designed (DR1 to DR10), from a reading of the fixed plan (DR11 to DR14), and from a later reading of the plan and the specification (R2-1, R2-2). None of them was simulated when it was found. The third and fourth readings (R3-P1 to R3-P5, R4-1 to R4-5) were also done by hand, on the plan and the first circuit. The cases R3-1 to R3-12 come from a reading of the first circuit's netlists and waveforms at tt and ss_cold and from each block's shortest bench at seven crossings, so they were simulated. The fifth reading (R5-1 to R5-6) was done by hand on the plan for holding the calibration from the wake to the trip and for the divider ratio against the capacitor corner. Each row names the circuit, logic or bench that answers it in this tree.
 
 .. list-table::
    :header-rows: 1
@@ -150,7 +150,7 @@ The findings below come from hand calculation on the plan before any block was d
    * - R3-12
      - At fs, 1.4 V and 0 °C with res and cap high the reference carried 5.67 nA and settled in 125.4 µs, and startup_us counted only cycles to READY.
      - serious
-     - M3 is W = 25, 18.3 nA there, settling in 47.4 µs with the whole wait load (47.5 µs in the CI run of commit 7a03a55, with the drawn blocks). N_WAIT is 72 cycles, 1.5 times that. startup_us is the later of READY and VREF within 0.5 mV of its settled value. No boost was needed.
+     - M3 was made W = 25, 18.3 nA there, settling in 47.4 µs with the whole wait load (47.5 µs in the CI run of commit 7a03a55, with the drawn blocks), and N_WAIT 72 cycles, 1.5 times that. When C_X and C_H grew for R5-3 the settling went to 68 µs, and M3 is now W = 42 (28.8 nA), settling in 43.5 µs (refstart at fs_1v4_cold_rchigh, signoff sim at commit 76aa19d, schematic reference). startup_us is the later of READY, VREF within 0.5 mV of its settled value and the comparator's bias settled. No boost was needed.
      - reference_startup and startup at fs_1v4_cold_rchigh in signoff/crossings.toml, ``make crossings`` (runs/crossings)
    * - R3-P1
      - The divider ratio's mismatch was budgeted 2.5 times too small, from 2.8%/√(W·L) per unit.
@@ -202,3 +202,23 @@ The findings below come from hand calculation on the plan before any block was d
      - serious
      - As R3-4. The pair keeps its area, so its kick on C_H is unchanged (47.8 mV on 1 pF in the decision bench). The drawn comparator and latch draw about 0.58 µA at 1 MS/s, over their 0.25 µA share, which stands in signoff/pending.
      - raw_offset at every corner, supply_current, decision_time at ss_cold at 0 °C and 85 °C
+   * - R5-1
+     - At a 1.95 V wake the draft residual budget left no room for the LSB, and the trim bench and the DAC's own bench read 75.4 mV and 70.7 mV of span for the same extracted DAC.
+     - serious
+     - One trim deck for both configurations, loading the DAC with the macro's own divider, phases and comparator in reset (the old block bench loaded X with a 12/1 pair in full inversion and read 4.4 mV less). An LSB of 2.0 mV at 1.4 V, the largest code step within 2% of the mean and the half plates within 1%, after the bit routes were redrawn (bit 0 had stepped 11% to 16% heavy from the bottom-plate routes' coupling to the bridges).
+     - trim_span in both configurations; ``step_max_ratio``, ``half_ratio_min`` and ``half_ratio_max`` as rows of signoff/trimdac.toml
+   * - R5-3
+     - The capacitor corner moved the trip by −19 mV and +24 mV at tt, from about 61 fF of capacitance on X that is not MIM.
+     - serious
+     - C_A grew to 17 units and C_B was re-centred, and the ratio bench prints the non-MIM share and the trip shift. Not closed: the twelve series units a side that the larger C_X needs in the trim DAC bring their own wiring to X, and the shift reads −12.7 mV and +16.4 mV (signoff/pending).
+     - ratio bench, rows cap_corner_shift and cap_corner_trip in signoff/crossings.toml
+   * - R5-4
+     - The noiseless residual row cannot see comparator noise of 0.3 mV to 0.5 mV at 85 °C.
+     - serious
+     - An estimate from .noise of the pair at its integration point, over the bandwidth that the integration time sets, in the cmpnoise bench. It is above 0.2 mV, so bits 1 and 0 are each decided by the majority of three firings in the RTL, which the model runs unchanged, and start-up grows by four cycles.
+     - cmpnoise at tt, ss_cold and ff_hot, the logic testbenches (flipped firings), startup
+   * - R5-5
+     - CI took 1954 s with 13,600 s of user CPU, and the new bias adds to every deck that holds the comparator.
+     - serious
+     - The offset bench starts from a settled reference with a twelve-cycle wait, READY and FLAG are read without kit buffers, and the divider's planted fault runs on the ratio bench instead of the model bench.
+     - the CI log's closing time and user CPU
