@@ -16,7 +16,7 @@ XMDN CLKBD CLKC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.3 ad=0.12 as=0.12 pd=
 * The tail's gate stays at PB from cmpbias and CLKB switches its source, so PB
 * carries no gate charge per cycle and the tail current does not follow VDD.
 XMS SRC CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide, drops a few mV
-XMT TAIL PB SRC VDD sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 26 uA at ss_cold, L for output resistance, W keeps vdsat low at 1.4 V
+XMT TAIL PB SRC VDD sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ about 35 uA at ss_cold, L for output resistance, W keeps vdsat low at 1.4 V
 
 * INPUT PAIR
 * Low-vt, because a regular pair sits 1.1 V above its 0.14 V inputs at ss and
