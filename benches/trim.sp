@@ -41,11 +41,13 @@ RHALF half HALF 2k
 
 * UNDRAWN BLOCKS
 * The DAC's own configuration lists drawn cells only, so the reference, the
-* phases and the divider are read in from their schematics here. Where they are
-* cells of the configuration, as in the macro's, that copy is used instead.
+* phases, the divider and the comparator's bias are read in from their
+* schematics here. Where they are cells of the configuration, as in the
+* macro's, that copy is used instead.
 .include ../cells/ref3t.spice
 .include ../cells/phasegen.spice
 .include ../cells/scdiv.spice
+.include ../cells/cmpbias.spice
 
 * DUT
 XPG VDD VSS CLK RUN PH_RST PH_RSTB PH_STEP PH_STEPB PH_CMP PH_CMPB phasegen
