@@ -23,6 +23,12 @@ VHOLD HOLD 0 {hold}
 RHP HOLD xcmp.dp 1e12 noisy=0
 RHN HOLD xcmp.dn 1e12 noisy=0
 
+* TAIL BIAS
+* The comparator's own configuration lists drawn cells only, so the bias is
+* read in from its schematic here. Where it is a cell of the configuration,
+* as in the macro's, that copy is used instead.
+.include ../cells/cmpbias.spice
+
 * DEVICE UNDER TEST
 VPD PD 0 0
 XBIAS VDD 0 PD PB cmpbias

@@ -24,6 +24,12 @@ XSN INN RST REF 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 
 CX INP 0 1p
 CH INN 0 1p
 
+* TAIL BIAS
+* The comparator's own configuration lists drawn cells only, so the bias is
+* read in from its schematic here. Where it is a cell of the configuration,
+* as in the macro's, that copy is used instead.
+.include ../cells/cmpbias.spice
+
 * DEVICE UNDER TEST, with the latch that it drives in the macro as its load
 VPD PD 0 0
 XBIAS VDD 0 PD PB cmpbias

@@ -3,8 +3,8 @@
 * BETA MULTIPLIER
 * Each PMOS side is a stack of eight 0.8/0.99 devices. Members of L = 2.5 or more
 * drift from the 0.5 um tail over temperature, and members of W = 1 or less at
-* L = 0.5 over the sf and fs corners, while this stack holds the tail within
-* 0.89 to 1.02 times the current of the forty-device stack it replaced.
+* L = 0.5 over the sf and fs corners. Against the forty-device stack it
+* replaced, the tail current of this stack spreads by 1.14 over the corners.
 XMP1_1 P1_1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.99 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ PB side, L in the tail's own bin
 XMP1_2 P1_2 PB P1_1 VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.99 ad=0.232 as=0.232 pd=2.18 ps=2.18
 XMP1_3 P1_3 PB P1_2 VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.99 ad=0.232 as=0.232 pd=2.18 ps=2.18
