@@ -207,6 +207,11 @@ The findings below come from hand calculation on the plan before any block was d
      - serious
      - One trim deck for both configurations, loading the DAC with the macro's own divider, phases and comparator in reset (the old block bench loaded X with a 12/1 pair in full inversion and read 4.4 mV less). An LSB of 2.0 mV at 1.4 V, the largest code step within 2% of the mean and the half plates within 1%, after the bit routes were redrawn (bit 0 had stepped 11% to 16% heavy from the bottom-plate routes' coupling to the bridges).
      - trim_span in both configurations; ``step_max_ratio``, ``half_ratio_min`` and ``half_ratio_max`` as rows of signoff/trimdac.toml
+   * - R5-2
+     - A smaller pair takes the tail out of saturation at ss_cold: at 1.4 V the source switch, a saturated tail and the 12/1 pair share 1.26 V.
+     - serious
+     - The input pair is low-vt 12/1, because a regular pair of any W/L sits about 1.1 V above its 0.14 V inputs at ss and 0 °C. The tail is a 60/0.5 current source on PB from a beta multiplier of its own (cmpbias), switched at its source by a 20/0.15 PMOS, so PB carries no gate charge per cycle. The drawn cell decides in 9.33 ns at ss_cold and 0 °C with the tail 0.25 V from leaving saturation (decision, signoff sim at commit 25b2521), and the schematic drift over ten ff_hot samples is −0.146 mV to +0.208 mV. Not closed: the compact redraw (58.1 fF of wiring on the four nets against 40 fF), the drift of the drawn cell (−0.38 mV to −0.58 mV on three ff_hot samples with the earlier bias) and a bias that is largest at ss and 0 °C (signoff/pending).
+     - decision at every corner with ``tail_margin_v`` (row tail_margin at ss_cold, rows decision_crossings and tail_margin_crossings at sf and fs), cmpoffset ``drift_mv``, residual_offset
    * - R5-3
      - The capacitor corner moved the trip by −19 mV and +24 mV at tt, from about 61 fF of capacitance on X that is not MIM.
      - serious
@@ -215,10 +220,15 @@ The findings below come from hand calculation on the plan before any block was d
    * - R5-4
      - The noiseless residual row cannot see comparator noise of 0.3 mV to 0.5 mV at 85 °C.
      - serious
-     - An estimate from .noise of the pair at its integration point, over the bandwidth that the integration time sets, in the cmpnoise bench. It is above 0.2 mV, so bits 1 and 0 are each decided by the majority of three firings in the RTL, which the model runs unchanged, and start-up grows by four cycles.
+     - An estimate from .noise of the pair at its integration point, over the bandwidth that the integration time sets, in the cmpnoise bench: 232 µV at tt, 200 µV at ss_cold and 268 µV at ff_hot (signoff sim at commit 26b4b1b, drawn comparator, an estimate). It is above 0.2 mV, so bits 1 and 0 are each decided by the majority of three firings in the RTL, which the model runs unchanged, and start-up grows by four cycles.
      - cmpnoise at tt, ss_cold and ff_hot, the logic testbenches (flipped firings), startup
    * - R5-5
      - CI took 1954 s with 13,600 s of user CPU, and the new bias adds to every deck that holds the comparator.
      - serious
      - The offset bench starts from a settled reference with a twelve-cycle wait, READY and FLAG are read without kit buffers, and the divider's planted fault runs on the ratio bench instead of the model bench.
      - the CI log's closing time and user CPU
+   * - R5-6
+     - The comparator's current line was short.
+     - minor
+     - The line is 0.6 µA. Not closed: the comparator, latch and bias took about 0.41 µA more than the switched-tail cell, which already took 0.58 µA, and the macro reads over 3 µA at tt with the wider reference and the larger C_A (signoff/pending).
+     - supply_current
