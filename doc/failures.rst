@@ -248,3 +248,31 @@ The series units brought back the capacitor corner's shift
 Device bypass made the logic run early
   ``.option bypass=1`` in the loop decks' solver settings cut a 90 µs slice of the monitor deck from 39 s to 33 s, but the offset bench at tt then failed, because its first firing came before the deck tightens its reltol. It was removed. The slice's own figure is weak: its co-simulation did not start, so the logic never ran in it.
   Run: a scratch slice of the monitor deck at tt, and offset at tt on two samples (signoff sim).
+
+A regular-threshold input pair left the tail no headroom
+  At ss, 1.4 V and 0 °C a regular pair sits about 1.1 V above its 0.15 V inputs, which left 0.17 V for the source switch and the tail at 5 µA, even at W/L 22. The pair is low-vt. It matches worse (about 11.5 mV·µm against 8), so it takes 12 µm² of gate.
+  Run: decision at ss_cold, and offset sensitivities at ff_hot, on the schematic (signoff sim and scratch decks, runs/residual, attempt 5).
+
+A wide, short low-vt pair fell into triode before the latch took over
+  With a 24/0.5 pair the latch PMOS's mismatch reached the input at 0.52 mV per mV and moved by 0.037 mV per mV between 1.95 V and 1.62 V, because the pair left saturation while DP and DN rose to the latch PMOS's threshold. A 12/1 pair with 10/0.5 latch PMOS brought that to 0.35 mV per mV and 0.017.
+  Run: cmpoffset with one device's threshold moved by 10 mV, ff_hot, schematic (runs/residual, attempt 7).
+
+A longer reset hold put the reset's mismatch into the drift
+  Holding DP and DN longer lifted their lowest point, but with the delay NMOS at L = 2 the reset's mismatch moved by 0.035 mV per mV between the supplies, against 0.001 at L = 1.3. The delay is L = 1.3, the reset 1.5/0.5, and the wider latch PMOS adds capacitance on DP and DN, which keeps them above −0.2 V.
+  Run: the same sensitivity runs (runs/residual, attempt 7).
+
+A bias with a self-gated MOS resistor had a zero-current operating point
+  Beta multipliers whose resistor was a low-vt MOS in triode gated by the bias's own diode node, NMOS and PMOS, landed in their zero-current state in the operating point at tt, ss_cold and fs, with every start-up variant tried. The decision, offset and model decks start from the operating point, so the comparator would be dead there. The bias keeps its poly resistor, and its current is lowest at ss and 0 °C rather than largest (signoff/pending).
+  Run: operating points of the bias alone at tt, ss_cold and fs_1v4_cold_rchigh, schematic (runs/residual, attempt 6).
+
+The bias's replica tracked the tail only with 2/0.5 members
+  A stack of 0.42/0.5 devices gave 7.3 µA of tail at fs against 14 µA at ss, and members of L = 2.5 or more, or of W = 1 or less at L = 0.5, spread the tail current by 1.38 to 2.1 over the corners against a stack of forty 2/0.5. Those forty-device stacks cost every whole-macro deck about 936 circuit equations, and the decision bench, which holds two biases, took 128 s against 47 s without them. Stacks of eight 0.8/0.99, inside the tail's own length bin, spread by 1.14 and cut the monitor at tt from 382 s to 344 s of CPU. Their resistor was shortened to about 0.77 MΩ, because with 0.96 MΩ the drawn comparator decided in 10.70 ns at ss_cold and 0 °C.
+  Run: operating points over the corners (scratch), decision at ss_cold on the drawn cell and the monitor at tt (signoff sim), runs/residual, attempts 6 and 9.
+
+The comparator's noise was above 0.2 mV
+  The cmpnoise estimate, .noise of the pair at its integration point over the window that its integration time sets, reads 232 µV at tt, 200 µV at ss_cold and 268 µV at ff_hot, so a single last decision near the threshold can go either way. Bits 1 and 0 of the search are each the majority of three firings, which adds four cycles to the start-up, and the logic testbench around the model shows that one flipped firing of either bit leaves the code alone.
+  Run: cmpnoise at tt, ss_cold and ff_hot (signoff sim at commit 26b4b1b, drawn comparator), and the logic testbenches in Icarus.
+
+The macro's supply current went over 3 µA
+  supply_current read 3.235 µA at tt. The reference's wider M3 adds about 0.18 µA, C_A's eight more units about 0.13 µA, and the new comparator, latch and bias about 0.41 µA, with 58 fF of wiring on its four fast nets. This is not mended (signoff/pending).
+  Run: power at tt (signoff sim at commit 29bfc7f), and on the comparator's own branch.
