@@ -39,7 +39,9 @@ Operation
 
 Each sample takes one clock period. While CLK is low the divider node X is reset and the hold capacitor on the comparator's reference input is connected to VREF. After the rising edge the divider capacitor steps from VSS to VDD, X settles, and the comparator fires after the settling delay of phasegen, 24.6 ns to 38.9 ns over the corners (schematic, from a deck of phasegen alone run while building, not committed). The latched decision is taken on the falling edge.
 
-Wake-up takes 81 clock cycles from EN rising with PD low:
+The comparator's tail is a 60/0.5 current source whose gate sits at PB, the output of a bias of the macro's own (cmpbias), and the clock switches it at its source. The pair's current therefore does not follow VDD between the wake and the trip, so the offset that the search trims at the wake supply is the offset at the trip. The bias stops in power-down.
+
+Wake-up takes 85 clock cycles from EN rising with PD low:
 
 .. list-table::
    :header-rows: 1
@@ -49,11 +51,11 @@ Wake-up takes 81 clock cycles from EN rising with PD low:
    * - 2
      - reset synchroniser
    * - 72
-     - wait with X and INN on VREF while the reference settles (N_WAIT, its slowest settling is 47.5 µs at fs, 1.4 V and 0 °C in the CI run of commit 144fe05, and the wait is 1.5 times the 47.4 µs of the run that set it)
+     - wait with X and INN on VREF while the reference and the comparator's bias settle (N_WAIT; the reference's slowest settling is 43.5 µs at fs, 1.4 V and 0 °C, refstart at commit 76aa19d, so the wait is 1.65 times that)
    * - 1
      - sign cycle at zero shift
-   * - 5
-     - magnitude cycles, MSB first
+   * - 9
+     - magnitude cycles, MSB first; bits 4, 3 and 2 take one firing each, and bits 1 and 0 the majority of three, because the comparator's noise is about 0.2 mV to 0.27 mV rms (cmpnoise, an estimate)
    * - 1
      - first normal decision, loaded into FLAG on the same edge that raises READY
 
@@ -62,7 +64,7 @@ FLAG is valid from the edge that raises READY. The logic holds FLAG low and READ
 Figures
 -------
 
-Figures are from the CI run of commit 144fe05 (2026-12-26), read from the log that ``signoff run`` keeps of each bench at each corner. The comparator, its latch and the trim DAC are extracted, and the other blocks are schematics with estimated wire loads, except where a row names another view.
+Figures are from the CI run of commit 9477682 (2026-12-26), read from the log that ``signoff run`` keeps of each bench at each corner. The comparator, its latch and the trim DAC are extracted, and the other blocks are schematics with estimated wire loads, except where a row names another view.
 
 .. list-table::
    :header-rows: 1
@@ -73,92 +75,92 @@ Figures are from the CI run of commit 144fe05 (2026-12-26), read from the log th
      - ff_hot
      - Run
    * - Trip point, falling ramp of 1 mV per clock below 1.70 V
-     - 1.619 V (0 °C 1.617 V, 85 °C 1.618 V)
-     - 1.599 V (85 °C 1.621 V)
-     - 1.643 V (0 °C 1.630 V)
+     - 1.610 V (0 °C 1.614 V, 85 °C 1.621 V)
+     - 1.598 V (85 °C 1.630 V)
+     - 1.604 V (0 °C 1.590 V)
      - monitor
-   * - Trip point spread under mismatch, 8 samples (the ±2.5% stretch goal is missed)
-     - σ 16.0 mV, samples from 1.5865 V to 1.6335 V
+   * - Trip point spread under mismatch, 8 samples (the ±2.5% stretch goal is missed by 0.02 mV)
+     - σ 9.9 mV, samples from 1.5975 V to 1.6275 V
      -
      -
-     - monitor
-   * - Trip point spread under mismatch, 30 samples at reltol = 1e-4 (``make spread`` at commit 52e0139, comparator, latch and DAC extracted, the other blocks schematic)
-     - σ 12.3 mV, samples from 1.5865 V to 1.6335 V
-     - σ 15.4 mV, samples from 1.5605 V to 1.6225 V
-     - σ 13.3 mV, samples from 1.6065 V to 1.6535 V
      - monitor
    * - Wrong decisions outside 1.539 V to 1.701 V
      - 0
      - 0
      - 0
      - monitor
-   * - Enable to READY with FLAG valid and VREF settled
-     - 80.8 µs
-     - 80.8 µs
-     - 80.8 µs
+   * - Enable to READY with FLAG valid, VREF and the comparator's bias settled
+     - 84.8 µs
+     - 84.8 µs
+     - 84.8 µs
      - monitor
    * - Calibration time (sign and magnitude cycles)
-     - 6 µs
-     - 6 µs
-     - 6 µs
+     - 10 µs
+     - 10 µs
+     - 10 µs
      - monitor
    * - Comparator offset before calibration, 10 samples, at 1.62 V
-     - σ 2.06 mV
-     - σ 2.17 mV
-     - σ 2.22 mV
+     - σ 4.36 mV
+     - σ 4.40 mV
+     - σ 4.47 mV
      - offset
-   * - Comparator offset after calibration, worst of 10 samples, at 1.62 V (the 2 mV limit is missed)
-     - 2.79 mV
-     - 2.87 mV
-     - 3.73 mV
+   * - Comparator offset after calibration, worst of 10 samples, at 1.62 V
+     - 1.03 mV
+     - 1.11 mV
+     - 1.18 mV
      - offset
+   * - Comparator noise over one decision (an estimate from .noise)
+     - 231 µV
+     - 199 µV
+     - 268 µV
+     - cmpnoise
    * - Trim span at 1.4 V, smaller side
-     - 75.7 mV
-     - 75.4 mV
-     - 75.8 mV
+     - 61.8 mV
+     - 61.6 mV
+     - 62.0 mV
      - trim
    * - Comparator decision at 5 mV, latch loaded by the logic
-     - 2.75 ns
-     - 8.96 ns
-     - 2.12 ns
+     - 5.99 ns
+     - 9.33 ns
+     - 4.99 ns
      - decision
    * - VREF
      - 143.8 mV
-     - 142.2 mV
-     - 142.3 mV
+     - 143.0 mV
+     - 141.4 mV
      - refstart
    * - Reference start-up with the wait load
-     - 2.8 µs
-     - 19.1 µs
-     - 0.5 µs
+     - 2.6 µs
+     - 17.6 µs
+     - 0.3 µs
      - refstart
-   * - Reference noise over the whole band of its dominant pole, 85 °C, from .noise (the closed form of tools/noise.tcl gives 0.82 to 0.86 of it, runs/noise)
-     - 77.3 µV
+   * - Reference noise over the whole band of its dominant pole, 85 °C, from .noise (the closed form of tools/noise.tcl gave 0.82 to 0.86 of it on the reference before its M3 was widened, runs/noise)
+     - 78.0 µV
      - 72.4 µV
-     - 83.9 µV
+     - 84.5 µV
      - refnoise
    * - Model trip point, and its distance to the transistors' (model)
-     - 1.6185 V, 0 mV
-     - 1.5985 V, 0 mV
-     - 1.6425 V, 0 mV
+     - 1.6105 V, 1 mV
+     - 1.5965 V, 1 mV
+     - 1.6025 V, 1 mV
      - model
-   * - Average supply current at 1 MS/s
-     - 2.40 µA
+   * - Average supply current at 1 MS/s (over the 3 µA limit, pending)
+     - 3.29 µA
      -
      -
      - power
    * - Power-down current, clock running
-     - 20.1 nA
+     - 20.5 nA
      -
      -
      - power
 
-The slowest reference start-up is at fs, 1.4 V and 0 °C with res and cap high, 47.5 µs in the same run (signoff/crossings.toml), and sets N_WAIT. Three boosts of the reference during the wait were tried toward the 20 µs start-up goal and none went in (runs/startup).
+The slowest reference start-up is at fs, 1.4 V and 0 °C with res and cap high, 43.6 µs in the same run (signoff/crossings.toml), and sets N_WAIT. Three boosts of the reference during the wait were tried toward the 20 µs start-up goal and none went in (runs/startup). The capacitor corner moves the divider's trip by −12.5 mV and +16.2 mV at tt, over the 12 mV that the project holds (signoff/pending).
 
 Model
 -----
 
-The model in model/ is SystemVerilog with real numbers. Each rising clock edge it sets X to VDD·k plus the shift of the active bits (each bit's own step per volt of VDD, and the half step in the magnitude cycles), and DEC to whether X − INN lies below the comparator's threshold, which moves linearly with VDD between its values at the wake supply and at 1.62 V. The model bench takes k, VREF, the steps and the thresholds from a block deck of the whole macro at the same corner and compares the model's trip on the monitor's supply plan with a monitor run on transistors. In the CI run named under Figures the two agreed to the millivolt at tt, ss_cold and ff_hot. Woken at 1.95 V at tt, mismatch seed 2 (raw offset +3.9 mV, code +1) agreed to 0 mV and seed 1 to 1 mV.
+The model in model/ is SystemVerilog with real numbers. Each rising clock edge it sets X to VDD·k plus the shift of the active bits (each bit's own step per volt of VDD, and the half step in the magnitude cycles), and DEC to whether X − INN lies below the comparator's threshold, which moves linearly with VDD between its values at the wake supply and at 1.62 V. The model bench takes k, VREF, the steps and the thresholds from a block deck of the whole macro at the same corner and compares the model's trip on the monitor's supply plan with a monitor run on transistors. The model runs the calibration RTL unchanged, so its last two bits are also the majority of three firings, and it can add the comparator's noise to each firing (0 for the comparison). In the CI run named under Figures the two agreed within 1 mV at tt, ss_cold and ff_hot, and woken at 1.95 V at tt seed 2 agreed to 0 mV; seed 1 gave no value, because the search of its block deck saw DEC set and cleared at the same input (signoff/pending).
 
 Curves
 ------
@@ -169,11 +171,11 @@ VREF over temperature at 1.8 V for the three process corners, from ``make refswe
 
 .. image:: plots/monitor_tt.png
 
-The whole macro at tt: wake at 1.8 V, hold at 1.80 V, ramp from 1.75 V at 5 mV per clock to 1.70 V and on at 1 mV per clock until three clocks after FLAG sets, then 1.40 V. Drawn by tools/plot.tcl from the tt monitor run of the CI run of commit 144fe05 (comparator, latch and DAC extracted, the other blocks schematic).
+The whole macro at tt: wake at 1.8 V, hold at 1.80 V, ramp from 1.75 V at 5 mV per clock to 1.70 V and on at 1 mV per clock until three clocks after FLAG sets, then 1.40 V. Drawn by tools/plot.tcl from the tt monitor run of the CI run named under Figures (comparator, latch and DAC extracted, the other blocks schematic).
 
 .. image:: plots/startup_tt.png
 
-The wake-up from the same run: VREF settles within 3 µs of EN, RUN rises after the 72-cycle wait, and READY follows the sign and magnitude cycles.
+The wake-up from the same run: VREF settles within 4 µs of EN, RUN rises after the 72-cycle wait, and READY follows the sign cycle and the nine magnitude cycles.
 
 .. image:: plots/trip_temperature.png
 
@@ -181,18 +183,18 @@ The trip point at 0 °C and 85 °C at each corner, woken at the corner's supply 
 
 .. image:: plots/model_distribution_tt.png
 
-A thousand draws of the real-number model at tt from the block spreads of runs/spread (``make model`` at commit 626c00f, runs/model/tt). The model, not the transistors, made this distribution; its sigma of 22.1 mV is wider than the 12.3 mV of the 30 transistor samples, because the residual term it draws still counts the comparator's systematic supply dependence.
+A thousand draws of the real-number model at tt from the block spreads of runs/spread (``make model`` at commit 626c00f, runs/model/tt), on the circuit before the comparator's new tail and the larger C_X, and not rerun since. The model, not the transistors, made this distribution; its sigma of 22.1 mV is wider than the 12.3 mV of the 30 transistor samples, because the residual term it draws still counts the comparator's systematic supply dependence.
 
 Layout
 ------
 
 .. image:: plots/layout_strongarm.png
 
-The comparator (29.8 µm by 46.6 µm). The input pair, the latch PMOS and the latch NMOS each form a common-centroid ABBA row with dummies, the PMOS sit in an n-well ring and the NMOS in a substrate ring.
+The comparator (48.0 µm by 50.3 µm). The low-vt input pair, the latch PMOS and the latch NMOS each form a common-centroid ABBA row with dummies, the source switch and the tail are drawn as fingers in the pair's row, the PMOS sit in an n-well ring and the NMOS in a substrate ring. Its four fast nets carry 58.1 fF of wiring, more than the 40 fF of the plan (signoff/pending). The bias (cmpbias) is not drawn.
 
 .. image:: plots/layout_trimdac.png
 
-The trim DAC (111.4 µm by 96.2 µm). 2 µm MIM units in a 13 by 12 grid inside a ring of dummy units, with the series units to X at the centre, and the plate drivers in a row below.
+The trim DAC (111.4 µm by 109.4 µm). 2 µm MIM units in a 16 by 12 grid inside a ring of dummy units, with the twelve series units a side to X in a point-symmetric block at the centre, only load and spare units beside that block and along the X route, and the plate drivers in a row below.
 
 .. image:: plots/layout_srlatch.png
 
@@ -210,13 +212,13 @@ The drawn blocks' areas come from their extractions. The other analog blocks are
      - Area
      - View
    * - strongarm
-     - 1389 µm²
+     - 2416 µm²
      - extracted
    * - srlatch
      - 248 µm²
      - extracted
    * - trimdac
-     - 10717 µm²
+     - 12187 µm²
      - extracted
    * - ref3t
      - about 4300 µm²
@@ -231,7 +233,7 @@ The drawn blocks' areas come from their extractions. The other analog blocks are
      - 6400 µm² (80 µm by 80 µm, 1436 µm² of cells)
      - routed by the OpenROAD flow
    * - atimon, sum
-     - about 37000 µm²
+     - about 39500 µm²
      - estimate
 
-The drawn areas are ``CELL.area_um2`` from ``signoff run`` of signoff/strongarm.toml and signoff/trimdac.toml in the CI run named under Figures. The estimates are from ``make area`` at commit 1b9ceb6, and the logic's block from the flow bench (``signoff sim signoff/atimon.toml flow``, commit 15b70e7). Blocks are not yet placed together, so the sum leaves out the space between them.
+The drawn areas are ``CELL.area_um2`` from ``signoff run`` of signoff/strongarm.toml and signoff/trimdac.toml in the CI run named under Figures. The estimates are from ``make area`` at commit 1b9ceb6, before C_X, C_H, the reference's M3 and the comparator's bias grew in this circuit, so scdiv, ref3t and the bias are larger than their estimates; the sum only swaps in the new drawn areas. The logic's block is from the flow bench (``signoff sim signoff/atimon.toml flow``, commit 15b70e7). Blocks are not yet placed together, so the sum leaves out the space between them.

@@ -225,7 +225,7 @@ The findings below come from hand calculation on the plan before any block was d
    * - R5-5
      - CI took 1954 s with 13,600 s of user CPU, and the new bias adds to every deck that holds the comparator.
      - serious
-     - The offset bench starts from a settled reference with a twelve-cycle wait, READY and FLAG are read without kit buffers, and the divider's planted fault runs on the ratio bench instead of the model bench.
+     - The offset bench starts from a settled reference with a twelve-cycle wait, READY and FLAG are read without kit buffers, the divider's planted fault runs on the ratio bench instead of the model bench, and the comparator's drift is a printed figure rather than a CI row. Not closed: the new comparator made each whole-macro run slower, and CI took 2122 s with 15,613 s of user CPU (CI run of commit 9477682, signoff/pending).
      - the CI log's closing time and user CPU
    * - R5-6
      - The comparator's current line was short.

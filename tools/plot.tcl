@@ -104,7 +104,7 @@ switch -- $kind {
         # SUPPLY RAMP AND FLAG
         # The vectors in the order that benches/monitor.sp writes them.
         source [file join [file dirname [info script]] wrdata.tcl]
-        set rows [read_wrdata $input {vdd segment clk en ready flag run vref ph_cmp cal}]
+        set rows [read_wrdata $input {vdd segment clk en ready flag run vref ph_cmp cal pb}]
         set supply {}
         set flag {}
         set next 0.0
@@ -128,7 +128,7 @@ switch -- $kind {
     startup {
         # WAKE-UP
         source [file join [file dirname [info script]] wrdata.tcl]
-        set rows [read_wrdata $input {vdd segment clk en ready flag run vref ph_cmp cal}]
+        set rows [read_wrdata $input {vdd segment clk en ready flag run vref ph_cmp cal pb}]
         set reference {}
         set ready {}
         set run {}
