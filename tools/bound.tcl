@@ -17,6 +17,7 @@ proc fail {message} {
     exit 1
 }
 
+package require math::statistics
 source [file join [file dirname [info script]] runlog.tcl]
 
 # Corner, temperature and supply of one run, from the title line of its deck.
@@ -59,12 +60,8 @@ proc figure_of {folder figure} {
 }
 
 proc sigma {values} {
-    set count [llength $values]
-    if {$count < 2} { fail "fewer than two values for a sigma" }
-    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
-    set squares 0.0
-    foreach value $values { set squares [expr {$squares + ($value - $mean) ** 2}] }
-    return [expr {sqrt($squares / ($count - 1))}]
+    if {[llength $values] < 2} { fail "fewer than two values for a sigma" }
+    return [::math::statistics::stdev $values]
 }
 
 proc mean {values} {

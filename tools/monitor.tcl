@@ -81,32 +81,29 @@ if {[llength $last_rests] < 10} { fail "fewer than ten clock rises between READY
 if {[tcl::mathfunc::max {*}$last_rests] - [tcl::mathfunc::min {*}$last_rests] > 0.25e-3} {
     fail "VREF still moves by more than 0.25 mV over the last ten cycles before the 1.80 V hold"
 }
-set settled_row -1
-foreach row $rises {
-    if {$row <= $en_row || $row > $wake_rest} continue
-    if {abs([value vref $row] - [value vref $wake_rest]) > 0.5e-3} {
-        set settled_row -1
-    } elseif {$settled_row < 0} {
-        set settled_row $row
+# Microseconds from EN to the first clock rise from which a column stays
+# within window of its value at the rise before the 1.80 V hold.
+proc settle_us {name window label} {
+    global rises en_row wake_rest
+    set settled_row -1
+    foreach row $rises {
+        if {$row <= $en_row || $row > $wake_rest} continue
+        if {abs([value $name $row] - [value $name $wake_rest]) > $window} {
+            set settled_row -1
+        } elseif {$settled_row < 0} {
+            set settled_row $row
+        }
     }
+    if {$settled_row < 0} { fail "$label never settles after EN" }
+    return [expr {([value time $settled_row] - [value time $en_row]) * 1e6}]
 }
-if {$settled_row < 0} { fail "VREF never settles after EN" }
-set vref_settle_us [expr {([value time $settled_row] - [value time $en_row]) * 1e6}]
+
+set vref_settle_us [settle_us vref 0.5e-3 VREF]
 
 # SETTLED TAIL BIAS
 # PB is read at the same rises. A 2 mV step of PB moves the tail current by
 # about 2%, so it counts as settled within 2 mV of its value before the hold.
-set pb_row -1
-foreach row $rises {
-    if {$row <= $en_row || $row > $wake_rest} continue
-    if {abs([value pb $row] - [value pb $wake_rest]) > $pb_window} {
-        set pb_row -1
-    } elseif {$pb_row < 0} {
-        set pb_row $row
-    }
-}
-if {$pb_row < 0} { fail "PB never settles after EN" }
-set pb_settle_us [expr {([value time $pb_row] - [value time $en_row]) * 1e6}]
+set pb_settle_us [settle_us pb $pb_window PB]
 
 set ready_us [expr {([value time $ready_row] - [value time $en_row]) * 1e6}]
 set startup_us [expr {max($ready_us, $vref_settle_us, $pb_settle_us)}]
