@@ -51,9 +51,10 @@ module atimon_cal #(
   logic keep;
 
   // MAJORITY OF THREE
-  // Bits 1 and 0 are each decided by three firings, because comparator noise
-  // of about 0.2 mV rms would flip a single last decision in roughly one wake
-  // in ten. votes counts the earlier firings that kept the bit.
+  // Bits 1 and 0 are each decided by three firings, because the comparator's
+  // noise, 0.2 mV to 0.27 mV rms by the cmpnoise estimate, can flip a single
+  // decision near the threshold. votes counts the earlier firings that kept
+  // the bit.
   always_comb begin
     if (bit_index > 3'd1) keep = dec == sign;
     else keep = votes == 2'd2 || (votes == 2'd1 && dec == sign);
