@@ -29,11 +29,13 @@ XR NR VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=140 $ about 0.77 Mohm, for about
 XMC VDD PB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 3.4 pF to VDD, takes the tail's kick
 
 * START-UP
-* KICK is held low in power-down. At wake XMSB injects into NB until the
-* running bias pulls PB down and XMSC charges KICK to VDD.
+* KICK is held low in power-down, and XCK keeps it near VSS while VDD ramps
+* with PD low and XMSR off. XMSB injects into NB until the running bias pulls
+* PB down and XMSC charges KICK to VDD.
 XMSA SU PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ opens the start-up path only while awake
 XMSB NB KICK SU VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width, long to leak little once off
 XMSC KICK PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCK KICK VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 32 fF, so a ramp lifts KICK by under 5% of VDD
 XMSR KICK PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 
 * POWER-DOWN
