@@ -23,7 +23,7 @@ Pins
      - 1 MHz sample clock, gated inside the macro
    * - EN
      - input
-     - high to run; low resets the logic
+     - high to run, low resets the logic. Hold EN low, or PD high, while VDD comes up, because only EN low or PD high resets the logic.
    * - PD
      - input
      - high for power-down; switches the reference off and resets the logic
@@ -39,7 +39,7 @@ Operation
 
 Each sample takes one clock period. While CLK is low the divider node X is reset and the hold capacitor on the comparator's reference input is connected to VREF. After the rising edge the divider capacitor steps from VSS to VDD, X settles, and the comparator fires after the settling delay of phasegen, 24.6 ns to 38.9 ns over the corners (schematic, from a deck of phasegen alone run while building, not committed). The latched decision is taken on the falling edge.
 
-The comparator's tail is a 60/0.5 current source whose gate sits at PB, the output of a bias of the macro's own (cmpbias), and the clock switches it at its source. The pair's current therefore does not follow VDD between the wake and the trip, so the offset that the search trims at the wake supply is the offset at the trip. The bias stops in power-down.
+The comparator's tail is a 60/0.5 current source whose gate sits at PB, the output of a bias of the macro's own (cmpbias), and the clock switches it at its source. The pair's current therefore does not follow VDD between the wake and the trip, so the offset that the search trims at the wake supply is the offset at the trip. The bias stops in power-down. It starts from a supply ramp with PD held low as well as from PD falling.
 
 Wake-up takes 85 clock cycles from EN rising with PD low:
 
@@ -156,6 +156,8 @@ Figures are from the CI run of commit 9477682 (2026-12-26), read from the log th
      - power
 
 The slowest reference start-up is at fs, 1.4 V and 0 °C with res and cap high, 43.6 µs in the same run (signoff/crossings.toml), and sets N_WAIT. Three boosts of the reference during the wait were tried toward the 20 µs start-up goal and none went in (runs/startup). The capacitor corner moves the divider's trip by −12.5 mV and +16.2 mV at tt, over the 12 mV that the project holds (signoff/pending).
+
+The comparator's bias settles within the 72-cycle wait from a supply ramp with PD held low, or from PD falling. PB comes within 2 mV of its final value at most 24.0 µs, 32.6 µs and 20.8 µs after at tt, ss_cold and ff_hot, over ramps of 1 µs to 1 ms at 0 °C and 85 °C, and at most 33.5 µs after at the crossings (biasstart, signoff sim at commit 5709890, schematic bias with the extracted comparator as its load).
 
 Model
 -----

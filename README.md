@@ -47,7 +47,14 @@ All figures are from the CI run of commit 9477682 (`.ci/run` on a fresh clone, 2
 | flow_violations | 0 | routed logic | 0 | | |
 | setup and hold slack, ss_100C_1v40 and ff_n40C_1v95 with a 5% derate | 0 ns or more | routed logic, OpenRCX parasitics | 396.41 ns and 0.363 ns, 399.17 ns and 0.180 ns | | |
 
-The project's rows keep cases of the design review: ramp_start_clear and ready_flag_valid (R2-1, R2-2), mode_gap (R3-1), vref_hold (R3-2), dpdn_floor (R3-6) and tail_margin (R5-2), and the model's own cases (model_agreement_wake_1v95, model_trip_typical). The residual is read in the normal connection at 1.62 V after a search at the corner's supply (1.8 V, 1.4 V and 1.95 V), so it holds the comparator's drift between the two. The raw offset's mean of about −4.6 mV is systematic and is trimmed out. Its sigma of 4.40 mV at ss_cold is over the 4 mV that the plan's scaling bound asks there (signoff/pending).
+The project's rows keep cases of the design review: ramp_start_clear and ready_flag_valid (R2-1, R2-2), mode_gap (R3-1), vref_hold (R3-2), dpdn_floor (R3-6), tail_margin (R5-2) and bias_startup, bias_startup_crossings and powerup_flag (R6-1), and the model's own cases (model_agreement_wake_1v95, model_trip_typical). The residual is read in the normal connection at 1.62 V after a search at the corner's supply (1.8 V, 1.4 V and 1.95 V), so it holds the comparator's drift between the two. The raw offset's mean of about −4.6 mV is systematic and is trimmed out. Its sigma of 4.40 mV at ss_cold is over the 4 mV that the plan's scaling bound asks there (signoff/pending).
+
+The power-up rows came after that run. Their figures are from `signoff sim` at commit 5709890, with the comparator's bias from its schematic and the comparator extracted. biasstart ramps VDD from 0 V in 1 µs, 5 µs, 100 µs and 1 ms with PD low, and once more with PD falling 4 µs after a 1 µs ramp, and reads when PB comes within 2 mV of its operating point. powerup ramps the whole macro to 1.8 V in 5 µs with PD low, raises EN at the end of the ramp, and reads READY and FLAG at five clocks at 1.8 V and six at 1.50 V.
+
+| Row | Limit | View | tt (0 °C, 85 °C) | ss_cold (0 °C, 85 °C) | ff_hot (0 °C, 85 °C) | Crossings |
+|---|---|---|---|---|---|---|
+| bias_startup, worst case (project's row) | 72 µs | schematic bias, extracted comparator | 24.0 µs, 23.6 µs | 32.6 µs, 30.0 µs | 20.8 µs, 20.8 µs | 33.5 µs at sf, 1.4 V, 0 °C |
+| powerup_flag, wrong reads (project's row) | 0 | schematic and extracted | 0 at 27 °C, code −1 | | | |
 
 The drawn blocks alone, in the same CI run:
 
@@ -87,7 +94,7 @@ Other figures from the same run:
 | LSB at 1.4 V (trim, extracted DAC) | 1.99 mV | 1.99 mV | 2.00 mV |
 | BP lowest, BN highest (trim, extracted DAC) | −56 mV, 1.873 V | −38 mV, 1.449 V | −67 mV, 2.036 V |
 
-The bias's settling is read against PB's value before the 1.80 V hold, so the kick of the first firings sets its figure. Before the first firing, PB was within 2 mV of its value at 70 µs about 45 µs after EN at tt (monitor at tt, signoff sim on the bias's own branch at commit 178c7b5).
+The bias's settling is read against PB's value before the 1.80 V hold, so the kick of the first firings sets its figure. Before the first firing, PB was within 2 mV of its value at 70 µs from 23.6 µs after EN at tt (monitor at tt, signoff sim at commit 5709890).
 
 ## Model
 
@@ -195,6 +202,6 @@ The flow figures are from the CI run of the Results section, on the routed layou
 | benches/ | ngspice decks, one per transistor row, the solver settings that the loop decks include, and the co-simulation pins |
 | tools/ | synthesis, gate netlist, measurement, sweep and table scripts in Tcl, and the layout plotter in Python (the klayout module has no Tcl binding) |
 | tests/ | the logic testbenches, the reset test, measurement tests, their cases and the planted faults |
-| runs/ | recorded sweeps and attempts with the run that made them (refsweep, crossings, spread, residual, startup, noise, model, power, ratio, trim) |
+| runs/ | recorded sweeps and attempts with the run that made them (refsweep, crossings, spread, residual, startup, biasstart, noise, model, power, ratio, trim) |
 | doc/ | datasheet, design review, design failures, plots |
 | signoff/ | configurations (the whole macro, the two drawn blocks, the crossings), the locked limits, the shared cell lists and the pending list |
