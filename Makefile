@@ -217,6 +217,8 @@ check: all
 	iverilog -g2012 -o build/offset_search_tb.vvp tests/logic/offset_search_tb.sv benches/cosim/offset_search.sv
 	vvp -n build/offset_search_tb.vvp
 	tclsh tests/monitor_test.tcl
+	tclsh tests/biasstart_test.tcl
+	tclsh tests/powerup_test.tcl
 	tclsh tests/offset_test.tcl
 	tclsh tests/spread_test.tcl
 	tclsh tests/area_test.tcl

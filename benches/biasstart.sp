@@ -31,49 +31,23 @@ set num_threads=1
 op
 setplot const
 let pb_final = op1.v(pb)
-let drop_final = op1.v(vdd) - pb_final
-if drop_final < 0.5
-  echo "biasstart: the operating point holds the bias off ($&drop_final V across its PMOS stack)"
-  quit 1
-end
-let drop_final_mv = drop_final*1e3
-echo "drop_final_mv = $&drop_final_mv"
 
 * CASES
 * Ramps of 1 us, 5 us, 100 us and 1 ms with PD low, then a 1 us ramp with PD
-* high until 4 us after it. Each case runs on 100 us past the ramp or the
-* release. The settling is the last time after that point that PB is more
-* than 2 mV from its operating point, or zero where PB has settled before it.
+* high until 4 us after it, each run on 100 us past the ramp or the release.
+* tools/biasstart.tcl reads PB's settling in each table against the
+* operating point, which goes into the table as the column pb_op.
 set ramps = ( 1u 5u 100u 1m 1u )
 set holds = ( 0 0 0 0 1 )
 foreach case 1 2 3 4 5
   alterparam tramp = $ramps[$case]
   alterparam pdon = $holds[$case]
   reset
-  let start = $ramps[$case] + $holds[$case]*4u
-  let span = start + 100u
+  let span = $ramps[$case] + $holds[$case]*4u + 100u
   let step = span/4000
   tran $&step $&span 0 $&step
-  let error = abs(v(pb) - const.pb_final)
-  let index = length(error) - 1
-  if error[index] > 2m
-    let settle_us = 1e3
-  else
-    while error[index] <= 2m
-      let index = index - 1
-    end
-    let settle_us = (time[index + 1] - start)*1e6
-  end
-  if settle_us < 0
-    let settle_us = 0
-  end
-  let t30 = start + 30u
-  meas tran vdd30 find v(vdd) at=$&t30 > /dev/null
-  meas tran pb30 find v(pb) at=$&t30 > /dev/null
-  let drop30_mv = (vdd30 - pb30)*1e3
-  echo "ramp of $ramps[$case] s, PD high until 4 us after it: $holds[$case]"
-  echo "settle_us = $&settle_us"
-  echo "drop30_mv = $&drop30_mv"
+  let pb_op = 0*v(pb) + const.pb_final
+  wrdata biasstart_{$case}.csv v(vdd) v(pd) v(pb) pb_op
 end
 .endc
 .end
