@@ -157,7 +157,7 @@ Figures are from the CI run of commit 9477682 (2026-12-26), read from the log th
 
 The slowest reference start-up is at fs, 1.4 V and 0 °C with res and cap high, 43.6 µs in the same run (signoff/crossings.toml), and sets N_WAIT. Three boosts of the reference during the wait were tried toward the 20 µs start-up goal and none went in (runs/startup). The capacitor corner moves the divider's trip by −12.5 mV and +16.2 mV at tt, over the 12 mV that the project holds (signoff/pending).
 
-The comparator's bias settles within the 72-cycle wait from a supply ramp with PD held low, or from PD falling. PB comes within 2 mV of its final value at most 24.0 µs, 32.6 µs and 20.8 µs after at tt, ss_cold and ff_hot, over ramps of 1 µs to 1 ms at 0 °C and 85 °C, and at most 33.5 µs after at the crossings (biasstart, signoff sim at commit 5709890, schematic bias with the extracted comparator as its load).
+After a supply ramp of 1 µs to 1 ms with PD held low, or after PD falls, PB comes within 2 mV of its final value at most 24.0 µs, 32.6 µs and 20.8 µs later at tt, ss_cold and ff_hot at 0 °C and 85 °C, and at most 33.5 µs later at the crossings, inside the 72-cycle wait (biasstart, signoff sim at commit 5709890, schematic bias with the extracted comparator as its load).
 
 Model
 -----
