@@ -64,7 +64,7 @@ FLAG is valid from the edge that raises READY. The logic holds FLAG low and READ
 Figures
 -------
 
-Figures are from the CI run of commit 9477682 (2026-12-26), read from the log that ``signoff run`` keeps of each bench at each corner. The comparator, its latch and the trim DAC are extracted, and the other blocks are schematics with estimated wire loads, except where a row names another view.
+Figures are from the CI run of commit ceef640 (2026-12-27), read from the log that ``signoff run`` keeps of each bench at each corner. The comparator, its latch and the trim DAC are extracted, and the other blocks are schematics with estimated wire loads, except where a row names another view.
 
 .. list-table::
    :header-rows: 1
@@ -79,8 +79,8 @@ Figures are from the CI run of commit 9477682 (2026-12-26), read from the log th
      - 1.598 V (85 °C 1.630 V)
      - 1.604 V (0 °C 1.590 V)
      - monitor
-   * - Trip point spread under mismatch, 8 samples (the ±2.5% stretch goal is missed by 0.02 mV)
-     - σ 9.9 mV, samples from 1.5975 V to 1.6275 V
+   * - Trip point spread under mismatch, 8 samples (the ±2.5% stretch goal is missed by 1.7 mV)
+     - σ 11.4 mV, samples from 1.5965 V to 1.6275 V
      -
      -
      - monitor
@@ -100,14 +100,14 @@ Figures are from the CI run of commit 9477682 (2026-12-26), read from the log th
      - 10 µs
      - monitor
    * - Comparator offset before calibration, 10 samples, at 1.62 V
-     - σ 4.36 mV
-     - σ 4.40 mV
-     - σ 4.47 mV
+     - σ 2.94 mV
+     - σ 2.97 mV
+     - σ 3.23 mV
      - offset
    * - Comparator offset after calibration, worst of 10 samples, at 1.62 V
-     - 1.03 mV
-     - 1.11 mV
-     - 1.18 mV
+     - 1.28 mV
+     - 1.26 mV
+     - 1.52 mV
      - offset
    * - Comparator noise over one decision (an estimate from .noise)
      - 231 µV
@@ -157,12 +157,12 @@ Figures are from the CI run of commit 9477682 (2026-12-26), read from the log th
 
 The slowest reference start-up is at fs, 1.4 V and 0 °C with res and cap high, 43.6 µs in the same run (signoff/crossings.toml), and sets N_WAIT. Three boosts of the reference during the wait were tried toward the 20 µs start-up goal and none went in (runs/startup). The capacitor corner moves the divider's trip by −12.5 mV and +16.2 mV at tt, over the 12 mV that the project holds (signoff/pending).
 
-After a supply ramp of 1 µs to 1 ms with PD held low, or after PD falls, PB comes within 2 mV of its final value at most 24.0 µs, 32.6 µs and 20.8 µs later at tt, ss_cold and ff_hot at 0 °C and 85 °C, and at most 33.5 µs later at the crossings, inside the 72-cycle wait (biasstart, signoff sim at commit 5709890, schematic bias with the extracted comparator as its load).
+After a supply ramp of 1 µs to 1 ms with PD held low, or after PD falls, PB comes within 2 mV of its final value at most 24.0 µs, 32.6 µs and 20.8 µs later at tt, ss_cold and ff_hot at 0 °C and 85 °C, and at most 33.5 µs later at the crossings, inside the 72-cycle wait (biasstart, in the same run, schematic bias with the extracted comparator as its load).
 
 Model
 -----
 
-The model in model/ is SystemVerilog with real numbers. Each rising clock edge it sets X to VDD·k plus the shift of the active bits (each bit's own step per volt of VDD, and the half step in the magnitude cycles), and DEC to whether X − INN lies below the comparator's threshold, which moves linearly with VDD between its values at the wake supply and at 1.62 V. The model bench takes k, VREF, the steps and the thresholds from a block deck of the whole macro at the same corner and compares the model's trip on the monitor's supply plan with a monitor run on transistors. The model runs the calibration RTL unchanged, so its last two bits are also the majority of three firings, and it can add the comparator's noise to each firing (0 for the comparison). In the CI run named under Figures the two agreed within 1 mV at tt, ss_cold and ff_hot, and woken at 1.95 V at tt seed 2 agreed to 0 mV; seed 1 gave no value, because the search of its block deck saw DEC set and cleared at the same input (signoff/pending).
+The model in model/ is SystemVerilog with real numbers. Each rising clock edge it sets X to VDD·k plus the shift of the active bits (each bit's own step per volt of VDD, and the half step in the magnitude cycles), and DEC to whether X − INN lies below the comparator's threshold, which moves linearly with VDD between its values at the wake supply and at 1.62 V. The model bench takes k, VREF, the steps and the thresholds from a block deck of the whole macro at the same corner and compares the model's trip on the monitor's supply plan with a monitor run on transistors. The model runs the calibration RTL unchanged, so its last two bits are also the majority of three firings, and it can add the comparator's noise to each firing (0 for the comparison). In the CI run named under Figures the two agreed within 1 mV at tt, ss_cold and ff_hot, and woken at 1.95 V at tt seed 2 agreed to 1 mV; seed 1 gave no value, because the search of its block deck saw DEC set and cleared at the same input (signoff/pending).
 
 Curves
 ------

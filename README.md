@@ -18,17 +18,17 @@ CLK --[dlclkp: EN & !PD]--> GCLK --------------> phasegen (PH_RST, PH_STEP, PH_C
 
 ## Results
 
-All figures are from the CI run of commit 9477682 (`.ci/run` on a fresh clone, 2026-12-26, with an empty HOME), read from the logs that `signoff run` keeps of each bench at each corner. The comparator, its latch and the trim DAC are simulated from their extracted layouts (capacitance only), and the reference, divider, phase generator and the comparator's bias from their schematics with estimated wire loads. The view column says which view a row's own block was in. That run ended SIGNOFF FAIL for signoff/atimon.toml: supply_current was missed and is on the pending list, and model_agreement_wake_1v95 gave no value on seed 1 (its search saw DEC set and cleared at the same input), which the commit after it puts on the pending list; it ended SIGNOFF OPEN for signoff/crossings.toml, with cap_corner_shift missed and on the pending list, and SIGNOFF PASS for signoff/strongarm.toml and signoff/trimdac.toml. The CI run of commit f0b9bf7 before it read the same figures for every row but the model's, whose bench did not list the comparator's bias among its cells and could not run.
+All figures are from the CI run of commit ceef640 (`.ci/run` on a fresh clone, 2026-12-27, with an empty HOME), read from the logs that `signoff run` keeps of each bench at each corner. The comparator, its latch and the trim DAC are simulated from their extracted layouts (capacitance only), and the reference, divider, phase generator and the comparator's bias from their schematics with estimated wire loads. The view column says which view a row's own block was in. That run ended SIGNOFF OPEN for signoff/atimon.toml and signoff/crossings.toml and SIGNOFF PASS for signoff/strongarm.toml and signoff/trimdac.toml. What failed is on the pending list: supply_current, model_agreement_wake_1v95 on seed 1 (its search saw DEC set and cleared at the same input, so it gave no value) and cap_corner_shift. The start-up capacitor of the comparator's bias takes a mismatch draw ahead of the comparator in netlist order, so every mismatch sample of this run differs from those of earlier runs. The rows without mismatch read the same figures as the CI run of commit 9477682 before it.
 
 | Row | Limit | View | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | function_typical, wrong decisions | 0 | schematic and extracted | 0 | | |
 | function_corners, wrong decisions (0 °C and 85 °C) | 0 | schematic and extracted | 0, 0 | 0, 0 | 0, 0 |
 | trip_point (27 °C; 0 °C and 85 °C) | 1.539 V to 1.701 V | schematic and extracted | 1.6095 V; 1.6135 V, 1.6205 V | 1.5975 V, 1.6295 V | 1.5895 V, 1.6035 V |
-| trip spread, 8 mismatch samples at tt (stretch goal 1.5795 V to 1.6605 V at 3σ, missed by 0.02 mV) | | schematic and extracted | σ 9.9 mV, 3σ 1.5795 V to 1.6390 V | | |
+| trip spread, 8 mismatch samples at tt (stretch goal 1.5795 V to 1.6605 V at 3σ, missed by 1.7 mV) | | schematic and extracted | σ 11.4 mV, 3σ 1.5778 V to 1.6462 V | | |
 | startup (0 °C and 85 °C) | 100 µs | schematic and extracted | 84.8 µs | 84.8 µs | 84.8 µs |
-| residual_offset, 10 mismatch samples | 2 mV | extracted comparator and DAC | 1.025 mV worst | 1.106 mV worst | 1.178 mV worst |
-| raw_offset, 10 mismatch samples (reported) | | extracted comparator | −10.94 mV to 3.16 mV, σ 4.36 mV | −9.81 mV to 4.85 mV, σ 4.40 mV | −13.86 mV to 0.09 mV, σ 4.47 mV |
+| residual_offset, 10 mismatch samples | 2 mV | extracted comparator and DAC | 1.282 mV worst | 1.262 mV worst | 1.524 mV worst |
+| raw_offset, 10 mismatch samples (reported) | | extracted comparator | −10.70 mV to −1.28 mV, σ 2.94 mV | −9.97 mV to −0.55 mV, σ 2.97 mV | −12.75 mV to −2.58 mV, σ 3.23 mV |
 | trim_span | 60 mV | extracted DAC | 61.8 mV | 61.6 mV | 62.0 mV |
 | decision_time | 10 ns | extracted comparator and latch | 5.99 ns | 9.33 ns | 4.99 ns |
 | reference_noise (0 °C, 85 °C), over the whole band of the pole | 150 µV | schematic | 67.6 µV, 78.0 µV | 64.8 µV, 72.4 µV | 70.9 µV, 84.5 µV |
@@ -37,24 +37,21 @@ All figures are from the CI run of commit 9477682 (`.ci/run` on a fresh clone, 2
 | powerdown_current | 50 nA | schematic and extracted, kit cells from their layouts | 20.5 nA | | |
 | ramp_start_clear (project's row; 0 °C and 85 °C) | 0 | schematic and extracted | 0, 0 | 0, 0 | 0, 0 |
 | ready_flag_valid (project's row; 0 °C and 85 °C) | 0 | schematic and extracted | 0, 0 | 0, 0 | 0, 0 |
-| mode_gap, 10 samples (project's row) | ±0.2 mV | schematic and extracted | −0.040 mV to 0.045 mV | −0.029 mV to 0.058 mV | −0.109 mV to 0.153 mV |
-| vref_hold, 10 samples (project's row) | ±0.2 mV | schematic and extracted | −0.009 mV to −0.006 mV | −0.012 mV to 0.009 mV | −0.001 mV |
+| mode_gap, 10 samples (project's row) | ±0.2 mV | schematic and extracted | −0.015 mV to 0.034 mV | −0.022 mV to 0.035 mV | −0.134 mV to 0.144 mV |
+| vref_hold, 10 samples (project's row) | ±0.2 mV | schematic and extracted | −0.009 mV to −0.006 mV | −0.013 mV to 0.009 mV | −0.001 mV |
 | dpdn_floor (project's row; 0 °C and 85 °C) | −0.2 V or more | extracted comparator | −0.051 V, −0.025 V | −0.034 V, −0.023 V | −0.059 V, −0.028 V |
 | model_agreement | 5 mV | model against schematic and extracted | 1 mV | 1 mV | 1 mV |
-| model_agreement_wake_1v95, seeds 1 and 2 (project's row; seed 1 not measured, pending) | 5 mV | model against schematic and extracted | seed 1 no value, seed 2 0 mV | | |
+| model_agreement_wake_1v95, seeds 1 and 2 (project's row; seed 1 not measured, pending) | 5 mV | model against schematic and extracted | seed 1 no value, seed 2 1 mV | | |
 | model_trip_typical (project's row) | 1.539 V to 1.701 V | model | 1.6105 V | | |
 | logic_bench, logic_reset | 0, 0 | RTL and model in Icarus | 0, 0 | | |
 | flow_violations | 0 | routed logic | 0 | | |
 | setup and hold slack, ss_100C_1v40 and ff_n40C_1v95 with a 5% derate | 0 ns or more | routed logic, OpenRCX parasitics | 396.41 ns and 0.363 ns, 399.17 ns and 0.180 ns | | |
+| bias_startup, worst of five cases (project's row; 0 °C and 85 °C) | 72 µs | schematic bias, extracted comparator | 24.0 µs, 23.6 µs | 32.6 µs, 30.0 µs | 20.8 µs, 20.8 µs |
+| powerup_flag, wrong reads (project's row) | 0 | schematic and extracted | 0, code −1 | | |
 
-The project's rows keep cases of the design review: ramp_start_clear and ready_flag_valid (R2-1, R2-2), mode_gap (R3-1), vref_hold (R3-2), dpdn_floor (R3-6), tail_margin (R5-2) and bias_startup, bias_startup_crossings and powerup_flag (R6-1), and the model's own cases (model_agreement_wake_1v95, model_trip_typical). The residual is read in the normal connection at 1.62 V after a search at the corner's supply (1.8 V, 1.4 V and 1.95 V), so it holds the comparator's drift between the two. The raw offset's mean of about −4.6 mV is systematic and is trimmed out. Its sigma of 4.40 mV at ss_cold is over the 4 mV that the plan's scaling bound asks there (signoff/pending).
+The project's rows keep cases of the design review: ramp_start_clear and ready_flag_valid (R2-1, R2-2), mode_gap (R3-1), vref_hold (R3-2), dpdn_floor (R3-6), tail_margin (R5-2) and bias_startup, bias_startup_crossings and powerup_flag (R6-1), and the model's own cases (model_agreement_wake_1v95, model_trip_typical). The residual is read in the normal connection at 1.62 V after a search at the corner's supply (1.8 V, 1.4 V and 1.95 V), so it holds the comparator's drift between the two. The raw offset's mean of −5.5 mV to −8.1 mV is systematic and is trimmed out. Its sigma at ss_cold read 4.40 mV on the samples of the CI run of commit 9477682, over the 4 mV that the plan's scaling bound asks there, and 2.97 mV on this run's (signoff/pending).
 
-The power-up rows came after that run. Their figures are from `signoff sim` at commit 5709890, with the comparator's bias from its schematic and the comparator extracted. biasstart ramps VDD from 0 V in 1 µs, 5 µs, 100 µs and 1 ms with PD low, and once more with PD falling 4 µs after a 1 µs ramp, and reads when PB comes within 2 mV of its operating point. powerup ramps the whole macro to 1.8 V in 5 µs with PD low, raises EN at the end of the ramp, and reads READY and FLAG at five clocks at 1.8 V and six at 1.50 V.
-
-| Row | Limit | View | tt (0 °C, 85 °C) | ss_cold (0 °C, 85 °C) | ff_hot (0 °C, 85 °C) | Crossings |
-|---|---|---|---|---|---|---|
-| bias_startup, worst case (project's row) | 72 µs | schematic bias, extracted comparator | 24.0 µs, 23.6 µs | 32.6 µs, 30.0 µs | 20.8 µs, 20.8 µs | 33.5 µs at sf, 1.4 V, 0 °C |
-| powerup_flag, wrong reads (project's row) | 0 | schematic and extracted | 0 at 27 °C, code −1 | | | |
+biasstart ramps the comparator's bias, with the comparator as its load, from 0 V in 1 µs, 5 µs, 100 µs and 1 ms with PD low, and once more with PD falling 4 µs after a 1 µs ramp, and reads when PB comes within 2 mV of its operating point. powerup ramps the whole macro to 1.8 V in 5 µs with PD low, raises EN at the end of the ramp, and reads READY and FLAG at eleven clocks at 1.8 V and six at 1.50 V.
 
 The drawn blocks alone, in the same CI run:
 
@@ -80,6 +77,7 @@ signoff/crossings.toml in the same run:
 | tail_margin_crossings (project's row) | 0 V or more | sf and fs, 1.4 V, 0 °C | 0.184 V, 0.440 V |
 | cap_corner_trip (project's row) | 1.539 V to 1.701 V | tt with cap high, cap low | 1.6057 V, 1.6344 V |
 | cap_corner_shift (project's row, missed, pending) | ±12 mV | tt with cap high, cap low | −12.5 mV, +16.2 mV |
+| bias_startup_crossings, worst of five cases at each crossing (project's row) | 72 µs | the seven crossings | 33.5 µs at sf, 1.4 V, 0 °C |
 
 The planted fault of the divider (a wire estimate on X ten times too large) was caught by cap_corner_trip.
 
@@ -100,9 +98,9 @@ The bias's settling is read against PB's value before the 1.80 V hold, so the ki
 
 The real-number model in model/ is the analog core in SystemVerilog, run in Icarus with the calibration RTL unchanged. Each rising clock edge it sets X to VDD·k plus the trim shift (code times the LSB of the active array at the present VDD, less or plus the half step in the magnitude cycles), and DEC to whether X − INN lies below the comparator's threshold. INN is VREF, with its noise drawn per decision. The trip point then follows (VREF + Vos − shift)·C_X/C_A.
 
-Its parameters come from the model bench (tools/model.tcl) at the same corner. The bench runs benches/model_blocks.sp, which is the monitor deck's macro with the logic replaced by fixed codes and a search of X, so a mismatch sample holds the same devices as in the monitor deck. It reads VREF, k, both arrays' full-scale steps, each bit's own step, the half steps, and the threshold of X − INN in calibration at the wake supply and in normal mode at 1.62 V. The threshold moves linearly with VDD between those two points. The bits are stepped one at a time because bit 0's unit moves X about 15% more than a 31st of the full scale (Design failures, Model and logic). The reference noise is the closed form of tools/noise.tcl on the operating point that the refnoise deck writes, with that deck's own .noise figure printed beside it. The model's wake and ramp follow the monitor deck's supply plan, and trip_err_mv is the distance to the monitor deck's trip on transistors in the same run, with the noise off. The row model_agreement_wake_1v95 repeats this at tt on mismatch seeds 1 and 2 woken at 1.95 V, where seed 2 has a raw offset of +3.9 mV and the code is not zero.
+Its parameters come from the model bench (tools/model.tcl) at the same corner. The bench runs benches/model_blocks.sp, which is the monitor deck's macro with the logic replaced by fixed codes and a search of X, so a mismatch sample holds the same devices as in the monitor deck. It reads VREF, k, both arrays' full-scale steps, each bit's own step, the half steps, and the threshold of X − INN in calibration at the wake supply and in normal mode at 1.62 V. The threshold moves linearly with VDD between those two points. The bits are stepped one at a time because bit 0's unit moves X about 15% more than a 31st of the full scale (Design failures, Model and logic). The reference noise is the closed form of tools/noise.tcl on the operating point that the refnoise deck writes, with that deck's own .noise figure printed beside it. The model's wake and ramp follow the monitor deck's supply plan, and trip_err_mv is the distance to the monitor deck's trip on transistors in the same run, with the noise off. The row model_agreement_wake_1v95 repeats this at tt on mismatch seeds 1 and 2 woken at 1.95 V, where seed 2 has a raw offset of −4.9 mV and the code is not zero.
 
-The model bench read these figures in the CI run of the Results section (schematic of ref3t, phasegen, scdiv and the comparator's bias, with the comparator, latch and DAC extracted). Each run took 308 s to 382 s, block deck and monitor deck side by side, one ngspice thread each, among the other runs of CI. The model runs the calibration RTL unchanged, so its last two bits are also the majority of three firings, and it can add the comparator's noise to each firing (0 for the comparison).
+The model bench read these figures in the CI run of the Results section (schematic of ref3t, phasegen, scdiv and the comparator's bias, with the comparator, latch and DAC extracted). Each run took 529 s to 914 s, block deck and monitor deck side by side, one ngspice thread each, among the other runs of CI. The model runs the calibration RTL unchanged, so its last two bits are also the majority of three firings, and it can add the comparator's noise to each firing (0 for the comparison).
 
 | Case | Model trip | Transistor trip | trip_err_mv | Code |
 |---|---|---|---|---|
@@ -110,9 +108,9 @@ The model bench read these figures in the CI run of the Results section (schemat
 | ss_cold | 1.5965 V | 1.5975 V | 1 | −1 |
 | ff_hot | 1.6025 V | 1.6035 V | 1 | −2 |
 | tt, 1.95 V wake, seed 1 | no value | | | |
-| tt, 1.95 V wake, seed 2 | 1.6165 V | 1.6165 V | 0 | −1 |
+| tt, 1.95 V wake, seed 2 | 1.6285 V | 1.6275 V | 1 | −2 |
 
-On seed 1 the block deck's search of X in calibration saw DEC set and cleared at the same X − INN (−2.552 mV), and tools/model.tcl refuses such an unbracketed threshold, so the run gave no value (signoff/pending).
+On seed 1 the block deck's search of X in calibration saw DEC set and cleared at the same X − INN (−11.032 mV), and tools/model.tcl refuses such an unbracketed threshold, so the run gave no value (signoff/pending).
 
 A thousand draws of the model at tt (`make model` at commit 626c00f, runs/model/tt, on the circuit before this comparator and not rerun) took 1.6 s against 230 s for the one monitor run beside them. Their sigma of 22.1 mV is above the 12.3 mV of the 30 transistor samples, because the residual column of runs/spread counts the systematic part of the comparator's supply dependence, which the draws then add as an offset that the search cannot see. One draw did not trip on the ramp and flagged only at the 1.40 V hold, which sets the table's lowest trip of 1.4000 V; the histogram in the same file and doc/plots/model_distribution_tt.png show the draws between 1.50 V and 1.75 V.
 
@@ -150,14 +148,16 @@ Times on this machine, one ngspice thread each. The run times are the wall-clock
 
 | Run | Time |
 |---|---|
-| one monitor run (about 220 clock cycles, logic in Icarus, 5 mV per clock down to 1.70 V, then 1 mV per clock) | 290 s to 477 s |
-| one offset run (92 µs from a settled reference, logic and the bench's searcher in Icarus, reltol = 1e-4 from 15 µs on) | 189 s to 226 s |
-| one model bench run (block deck and monitor deck side by side) | 308 s to 382 s |
-| the power run (132 µs, logic as gates, kit cells from their layouts) | 1085 s |
-| the three small configurations, beside the whole macro | strongarm, trimdac and crossings each end within 8 minutes |
-| the whole CI (`.ci/run` on a fresh clone, 8 cores) | 2122 s, 15,613 s of user CPU |
+| one monitor run (about 220 clock cycles, logic in Icarus, 5 mV per clock down to 1.70 V, then 1 mV per clock) | 544 s to 1026 s |
+| one offset run (92 µs from a settled reference, logic and the bench's searcher in Icarus, reltol = 1e-4 from 15 µs on) | 399 s to 630 s |
+| one model bench run (block deck and monitor deck side by side) | 529 s to 914 s |
+| the power run (132 µs, logic as gates, kit cells from their layouts) | 1559 s |
+| the powerup run (108 µs from a supply ramp, logic in Icarus) | 323 s |
+| one biasstart run (five supply ramps of the bias and the comparator) | 10 s to 15 s |
+| the three small configurations, beside the whole macro | strongarm, trimdac and crossings each end within 16 minutes of the start of CI |
+| the whole CI (`.ci/run` on a fresh clone, 8 cores) | 4614 s, 34,647 s of user CPU |
 
-The whole CI is over its aims of 1800 s and 11,000 s of user CPU, which stands in signoff/pending. The offset bench now starts from a settled reference with a twelve-cycle wait (16% fewer time points), READY and FLAG are read without kit buffers, and the divider's planted fault runs on the ratio bench instead of the model bench, but the new comparator made every whole-macro run slower.
+The whole CI is over its aims of 1800 s and 11,000 s of user CPU, which stands in signoff/pending. The CI run of commit 9477682 took 2122 s and 15,613 s on the same benches but the power-up ones. This machine ran each simulation about twice as long: one offset run at tt took 410 s to 418 s for the circuit of commit f5e7cc1 and 388 s to 406 s for that of commit ceef640, run side by side here, against 189 s to 226 s inside the earlier CI. The offset bench starts from a settled reference with a twelve-cycle wait (16% fewer time points), READY and FLAG are read without kit buffers, and the divider's planted fault runs on the ratio bench instead of the model bench, but the new comparator made every whole-macro run slower.
 
 ## Logic
 
