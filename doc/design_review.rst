@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below come from hand calculation on the plan before any block was designed (DR1 to DR10), from a reading of the fixed plan (DR11 to DR14), and from a later reading of the plan and the specification (R2-1, R2-2). None of them was simulated when it was found. The third and fourth readings (R3-P1 to R3-P5, R4-1 to R4-5) were also done by hand, on the plan and the first circuit. The cases R3-1 to R3-12 come from a reading of the first circuit's netlists and waveforms at tt and ss_cold and from each block's shortest bench at seven crossings, so they were simulated. The fifth reading (R5-1 to R5-6) was done by hand on the plan for holding the calibration from the wake to the trip and for the divider ratio against the capacitor corner. R6-1 comes from a power-up of the whole macro with PD held low, which was simulated, and R6-2 from a reading of the logic's reset. Each row names the circuit, logic or bench that answers it in this tree.
+The findings below come from hand calculation on the plan before any block was designed (DR1 to DR10), from a reading of the fixed plan (DR11 to DR14), and from a later reading of the plan and the specification (R2-1, R2-2). None of them was simulated when it was found. The third and fourth readings (R3-P1 to R3-P5, R4-1 to R4-5) were also done by hand, on the plan and the first circuit. The cases R3-1 to R3-12 come from a reading of the first circuit's netlists and waveforms at tt and ss_cold and from each block's shortest bench at seven crossings, so they were simulated. The fifth reading (R5-1 to R5-6) was done by hand on the plan for holding the calibration from the wake to the trip and for the divider ratio against the capacitor corner. R6-1 comes from a simulated power-up of the whole macro with PD held low (powerup at commit fe7b4e9, comparator, latch and DAC extracted, the other blocks schematic), and R6-2 from a reading of the logic's reset. Each row names the circuit, logic or bench that answers it in this tree.
 
 .. list-table::
    :header-rows: 1

@@ -282,4 +282,4 @@ Power-up
 
 The comparator's bias stayed off after a supply ramp with PD low
   With PD low from power-up, neither XMSR nor XMSC drove KICK, the gate of the start-up device, and the ramp carried it up with VDD through XMSB's gate and XMSC's drain junction. The bias then started only by leakage. 100 µs after any ramp at 0 °C PB had not settled, and the whole macro at tt ended its search at code −31 with FLAG low at 1.50 V. A 4 µm by 4 µm MIM capacitor from KICK to VSS now holds it within 87 mV of VSS through 1 µs and 5 µs ramps at the four crossings where KICK was read, and PB settles within 33.5 µs of the ramp's end at every corner, temperature and crossing.
-  Run: biasstart at every corner, temperature and crossing, and powerup at tt (signoff sim at commits fe7b4e9 and 5709890, schematic bias, drawn comparator), runs/biasstart.
+  Run: biasstart at every corner, temperature and crossing, and powerup at tt (signoff sim at commits fe7b4e9 and 5709890; biasstart with the bias's schematic and the extracted comparator, powerup with the comparator, latch and DAC extracted and the other blocks schematic), runs/biasstart.
